@@ -1,0 +1,2 @@
+.subckt dff d clk q qb vdd vss
+.ends dff

@@ -1,0 +1,2 @@
+.subckt dout_latch out outb q done vdd vss
+.ends dout_latch

@@ -1,0 +1,2 @@
+.subckt edge_cell bl blb vdd vss
+.ends edge_cell

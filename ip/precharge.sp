@@ -1,0 +1,2 @@
+.subckt precharge bl blb preb vdd
+.ends precharge

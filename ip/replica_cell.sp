@@ -1,0 +1,2 @@
+.subckt replica_cell rbl wl vdd vss
+.ends replica_cell

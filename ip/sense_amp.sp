@@ -1,0 +1,2 @@
+.subckt sense_amp bl blb wen sae out outb vdd vss
+.ends sense_amp

@@ -1,0 +1,2 @@
+.subckt tap_cell vdd vss
+.ends tap_cell
