@@ -1,2 +1,145 @@
+* gates of the control block
+.subckt ctl_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ pull-up, sized by the instance
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ pull-down, sized by the instance
+.ends ctl_inv
+
+.subckt ctl_nand2 a b y vdd vss wn=0.84 wp=0.84
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
+xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ stack of two, twice the inverter width
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ stack of two, twice the inverter width
+.ends ctl_nand2
+
+.subckt ctl_nand3 a b c y vdd vss wn=1.26 wp=0.84
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ stack of three, three times the inverter width
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ stack of three, three times the inverter width
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ stack of three, three times the inverter width
+.ends ctl_nand3
+
+.subckt ctl_nor2 a b y vdd vss wn=0.42 wp=1.68
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ stack of two pfets, four times the nfet
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ stack of two pfets, four times the nfet
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ parallel pull-down
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ parallel pull-down
+.ends ctl_nor2
+
+* transparent while en is high, holding through a weak feedback inverter otherwise
+.subckt ctl_latch d en enb q qb vdd vss
+xtn d en m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass gate, minimum
+xtp d enb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass gate, minimum
+xfwd m qb vdd vss ctl_inv wn=0.42 wp=0.84 $ forward inverter, light load
+xfbp f qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, long so the pass gate wins
+xfbn f qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, long so the pass gate wins
+xgn f enb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, closed while holding
+xgp f en m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, closed while holding
+xout qb q vdd vss ctl_inv wn=0.42 wp=0.84 $ output buffer
+.ends ctl_latch
+
 .subckt control clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss
+
+* clock buffer into the 27 registers
+xck1 clk clkn vdd vss ctl_inv wn=1 wp=2 $ first stage, small load on the clk pin
+xck2 clkn clkb vdd vss ctl_inv wn=4 wp=8 $ about 90 fF of flop clock pins and wire
+cclkn clkn vss 2f
+
+* dummy register toggles each access and trails every input register by four gates
+xdummy tqb clkb tq tqb vdd vss dff
+xdm1 tq td1 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
+xdm2 td1 td2 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
+xdm3 td2 td3 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
+xdm4 td3 tqd vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
+xdm5 tqd tqdn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the comparison
+
+* go is high while the dummy phase differs from the phase of the last finished access
+xph tqd phen phenb ph phb vdd vss ctl_latch
+xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
+xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
+xx3 xa xb toggled vdd vss ctl_nand2 $ minimum nand
+xgo1 toggled ce_r ngo vdd vss ctl_nand2 wn=1.68 wp=1.68 $ drives the go fan-out
+xgo2 ngo go vdd vss ctl_inv wn=1 wp=2 $ go to five gates
+
+* replica detector and the fired latch
+xdet rbl det vdd vss ctl_inv wn=0.84 wp=0.84 $ single-gate detector, trips a little below mid-supply
+xf1 ngo firedb fired vdd vss ctl_nor2 $ reset by the end of go
+xf2 det fired firedb vdd vss ctl_nor2 $ set by the detector
+
+* low-voltage stretch: fired_s trails fired by the delay chain while lv is high
+xsd1 fired sd1 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xsd2 sd1 sd2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xsd3 sd2 sd3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xsd4 sd3 sd4 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xsd5 sd4 sdn vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, odd count gives the complement
+xsw lv sdn swn vdd vss ctl_nand2 $ high unless lv is set and the delay has not run out
+xfs1 fired swn nfs vdd vss ctl_nand2 $ minimum nand
+xfs2 nfs fs vdd vss ctl_inv wn=0.84 wp=1.68 $ fired_s to three gates and the extension
+
+* write extension after fired_s
+xwx1 fs wx1 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx2 wx1 wx2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx3 wx2 wx3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx4 wx3 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx5 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
+
+* wordline enable, stopped by fired_s on a read and by the extension on a write
+xwe1 we_r nwe vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xwl1 fs nwe rdstop vdd vss ctl_nand2 $ low once a read has fired
+xwl2 go rdstop extn wlenb vdd vss ctl_nand3 $ minimum nand3
+xwl3 wlenb wlen vdd vss ctl_inv wn=2 wp=4 $ 18 nand3 inputs and the wire
+
+* replica wordlines through the row decoder's own gate, stopped by the raw detector
+xlv1 lv nlv vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xrwa vdd firedb wlen rwla vdd vss wordline_gate
+xrwb nlv firedb wlen rwlb vdd vss wordline_gate
+
+* restore latch, set by completion on a read and by the extension on a write
+xrs1 ext we_r wdone vdd vss ctl_nand2 $ low once a write is long enough
+xrs2 done ndone vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xrs3 wdone ndone rset vdd vss ctl_nand2 $ restore request
+xrs4 ngo restoreb restore vdd vss ctl_nor2 $ reset by the end of go
+xrs5 rset restore restoreb vdd vss ctl_nor2 $ set by the request
+
+* sense enable
+xsa1 go fs nwe sa12 vdd vss ctl_nand3 $ read fired
+xsa2 sa12 sa12n vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xsa3 sa12n restoreb saen vdd vss ctl_nand2 $ held until restore
+xsa4 saen sab1 vdd vss ctl_inv wn=1 wp=2 $ taper 1
+xsa5 sab1 sab2 vdd vss ctl_inv wn=3 wp=6 $ taper 3
+xsa6 sab2 sae vdd vss ctl_inv wn=8 wp=16 $ 16 feet and 48 gate inputs, about 100 fF
+
+* write enable
+xwn1 go we_r restoreb wenn vdd vss ctl_nand3 $ minimum nand3
+xwn2 wenn wen1 vdd vss ctl_inv wn=0.84 wp=1.68 $ taper 1
+xwn3 wen1 wen2 vdd vss ctl_inv wn=2 wp=4 $ taper 2
+xwn4 wen2 wen vdd vss ctl_inv wn=5 wp=10 $ 32 stack gates and 16 nor inputs
+
+* precharge release, ended a little after restore so the wordline is down first
+xrd1 restore rd1 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
+xrd2 rd1 rd2 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
+xrd3 rd2 nrestore_d vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
+xpr1 go nrestore_d prebn vdd vss ctl_nand2 $ minimum nand
+xpr2 prebn preb1 vdd vss ctl_inv wn=0.84 wp=1.68 $ taper 1
+xpr3 preb1 preb2 vdd vss ctl_inv wn=2 wp=4 $ taper 2
+xpr4 preb2 preb vdd vss ctl_inv wn=5 wp=10 $ 51 precharge gates, about 90 fF
+
+* phase latch opens once restore is set and rbl is back up, or while ce_r is low
+xen1 det rblup vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xen2 restore rblup ndone_cycle vdd vss ctl_nand2 $ low at the end of an access
+xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
+xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+
+* replica bitline periphery, as on a data bitline with the unused devices held off
+xrpc rbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a data bitline's precharge pull-up
+xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalizer drain, held off
+xrwd rbl vss rwd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ write driver drain, held off
+xrwd2 rwd vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ rest of the dummy stack
+xris rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ isolation drain, held off
+
+* internal wires
+cgo go vss 3f
+cfs fs vss 2f
+crestore restore vss 2f
 .ends control

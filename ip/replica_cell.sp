@@ -1,2 +1,9 @@
 .subckt replica_cell rbl wl vdd vss
-.ends replica_cell
+* the bitcell with qb tied to vdd, so q stays low and rbl sees a cell read
+xpdq q vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bitcell pull-down, always on
+xpdqb vdd q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bitcell pull-down, kept for matching
+xpuq q vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell load, held off
+xpuqb vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell load, kept for matching
+xpgq rbl wl q vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ bitcell access, discharges rbl
+xpgqb vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ bitcell access, gives wl a data cell's gate load
+.ends

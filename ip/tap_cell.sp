@@ -1,2 +1,3 @@
 .subckt tap_cell vdd vss
-.ends tap_cell
+* well and substrate taps only, so the schematic has no device
+.ends

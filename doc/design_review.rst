@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and a second time by reading the plan against the specification. The findings are kept here in the
+project's terms, each with the test or run that covers it. Where that test or run waits for later
+work (corners, layout, the model, the controller, the bridge study), the item is on the list in
+signoff/pending and the table says so.
+
+A run named ``pattern_fast`` or ``read_fast`` is the bench of that name in the sign-off
+configuration; ``tests/...`` is a pytest test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write followed by a read at ss, -40 C, 1.62 V: the write drivers and precharge release acted
+       before the registered we and d had settled, so the read wrote old data into its own word.
+     - serious
+     - go is raised by a dummy register on the same clock buffer that trails every input register by
+       four gate delays. Precharge release, wen and wlen all follow go.
+     - pattern_fast and pattern_lv, in which every write is followed by a read of another word that
+       holds the complement. Met at tt; the other corners wait for the corner work.
+   * - R2
+     - The sense latch was precharged with its isolation devices on, so vdd fed the bitlines through
+       them, the latch saw half the differential, and writes fought the latch.
+     - serious
+     - No latch precharge. The latch nodes are restored from the bitlines through the isolation
+       devices, which are off while wen or sae is high. The output latch listens only while sae is
+       high.
+     - pattern benches (q checked at every time point of each write), sa_offset with precharge and
+       bitline load, idd.
+   * - R3
+     - The read benches read one word again and again, so q never moved and no access was measured.
+     - serious
+     - Words 15 and 14 are written with complementary data and read alternately. Only reads that
+       follow a read of the complement are measured, on both edges. Every latch starts set.
+     - read_fast, read_lv; tests/test_pattern.py (first read not measured, worst access in both
+       orders).
+   * - R4
+     - The replica cell bypassed its pull-down and the replica lines were lightly loaded, so sense
+       fired at 7 to 10% of VDD and lower for a weak cell.
+     - serious
+     - replica_cell is the bitcell with qb tied to vdd. rwla and rwlb carry 32 access gates and a
+       data wordline's wire, and rbl carries a data bitline's precharge, equalizer, write-driver and
+       isolation drains.
+     - dv_fast, dv_lv. The far-cell differential under mismatch on a column bench waits for the
+       corner work (pending).
+   * - R5
+     - Writes at sf, 125 C, 1.45 V and nfet stacks at ss, 125 C were never judged, because the plan
+       took the slow corner as cold only.
+     - serious
+     - sf is at 125 C, the access rows run at both temperatures, and the write margin is held at sf.
+     - the locked corners and rows. The crossings outside the locked corners are not run yet
+       (pending).
+   * - R6
+     - Clock to wlen was budgeted at 0.45 ns while the clock buffer, a flop and a predecoder alone take
+       1.25 to 1.45 ns at ss.
+     - serious
+     - Predecode ahead of the registers and wlen from the dummy register.
+     - read_fast and read_lv print the stage delays t_clk_wl_ns and t_wl_sae_ns beside the access
+       time.
+   * - R7
+     - About 30 macro transients, 850 mismatch runs and faults at every corner took 90 to 120
+       minutes with the default time step.
+     - serious
+     - The decks set their maximum step and save only what they measure. The solver runs KLU with
+       device bypass. The planted fault aims at a row judged at tt alone.
+     - CI's run time; doc/notes/cpu_time.rst records each macro transient.
+   * - R8
+     - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
+       k moved sae by about 0.1 ns.
+     - serious
+     - lv halves the replica cells (rwlb off) and switches a delay chain into the path from the
+       detector to the wordline stop and sae.
+     - the project row sense_stretch (ratio of at least 1.6). The planted fault that ignores lv is not
+       built yet (pending).
+   * - R9
+     - With taps only in the edge ring, the middle rows of the array lie over 15 um from a tap.
+     - serious
+     - A tap row between rows 7 and 8 and taps in the edge ring.
+     - the array netlist has the tap row. DRC waits for the drawn array (pending).
+   * - R10
+     - The write-margin sweep started unset, so the symmetric cell sat at its metastable point and a
+       level measure passed at every sample.
+     - serious
+     - The sweep starts from a set state, prints it as a figure, and takes the margin at the jump of
+       the inner node.
+     - write_margin (start-state figure); tests/test_write_margin.py.
+   * - R11
+     - A swapped bitline pair still gave the same magnitude, so the differential rows could not fail.
+     - serious
+     - dv_far_pct is the line that should stay high minus the line that should fall.
+     - tests/test_pattern.py::test_swapped_bitlines_turn_the_sign; dv_fast, dv_lv.
+   * - R12
+     - sae rose and fell within 0.3 ns at ss, shorter than the latch and output latch need.
+     - moderate
+     - sae is held until the completion block reports every column done.
+     - pattern benches and access rows. Met at tt; ss waits for the corner work.
+   * - R13
+     - write_driver had no vdd and no complement of d.
+     - moderate
+     - Ports bl blb d wen vdd vss with a local inverter.
+     - pattern benches.
+   * - R14
+     - A wordline-to-bitline bridge disturbs other rows of that bit, and cross-column bridges arise
+       with a checkerboard.
+     - moderate
+     - The bridge study reads the other rows too and lists cross-column bridges as outside a
+       one-column study.
+     - the bridge study, not built yet (pending).
+   * - R15
+     - Setup of 0.3 ns and hold of 0.2 ns cannot both hold in low-voltage mode.
+     - moderate
+     - Low-voltage budgets of 0.7 ns setup and 0.2 ns hold.
+     - the datasheet's measured setup and hold, not built yet (pending).
+   * - R16
+     - At minimum size a 3-sigma sense offset is about 12% of 1.45 V and the read margin target needs
+       155 mV nominal.
+     - moderate
+     - Cell and sense latch sized above minimum (latch nfets 2.0 um by 0.3 um).
+     - rnm, sa_offset.
+   * - R17
+     - A read of data that q already holds never raised done when done meant "every output latch
+       has switched", so sae stayed high, go never cleared and later accesses were lost. The
+       pattern could not show it, because each of its reads changed every bit.
+     - serious
+     - Each column's done is high while its sense outputs are resolved and q agrees with them, and
+       the completion block ANDs the 16 of them.
+     - pattern_fast and pattern_lv read unchanged data (a second read of word 15) and partly changed
+       data (word 0 written with 0xAA55 and read, then word 15). The planted fault
+       done_from_inverse_q.
+   * - R18
+     - A write could leak into q: wen falls with the wordline, the isolation devices open while the
+       written bitline is still near 0 V, and a sense node falls towards the output latch's trip
+       point. The pattern could not show it, because q already held the written data.
+     - serious
+     - The sense outputs are gated by sae, so the output latch cannot move unless sae is high, and
+       sae never rises on a write.
+     - pattern_fast and pattern_lv write the complement of the held q twice and check q at every time
+       point of those cycles. Met at tt; ff at 125 C and 1.98 V waits for the corner work.

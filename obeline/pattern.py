@@ -1,0 +1,261 @@
+"""Figures of the macro benches, from the waveforms that their decks write.
+
+python3 -m obeline.pattern BENCH reads $SIGNOFF_DIR/BENCH.data (for the stretch bench,
+stretch_fast.data and stretch_lv.data) and prints `name = value` lines.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .sequence import BENCHES, BITS, WORDS, Bench
+
+SAMPLE_BEFORE_EDGE_NS = 0.2
+FAR_COLUMN = BITS - 1
+
+
+class WaveformError(Exception):
+    pass
+
+
+class Waveforms:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise WaveformError(f"{path}: no such waveform file")
+        with path.open() as handle:
+            header = handle.readline().split()
+            try:
+                values = np.loadtxt(handle, ndmin=2)
+            except ValueError as error:
+                raise WaveformError(f"{path}: unreadable data ({error})") from None
+        if not header or header[0] != "time":
+            raise WaveformError(f"{path}: header does not start with time")
+        if values.shape[0] < 2 or values.shape[1] != len(header):
+            raise WaveformError(f"{path}: {values.shape} values under {len(header)} names")
+        if not np.all(np.isfinite(values)):
+            raise WaveformError(f"{path}: values that are not finite")
+        self.time = values[:, 0] * 1e9
+        if np.any(np.diff(self.time) <= 0):
+            raise WaveformError(f"{path}: time does not increase")
+        self.columns = {self._name(name): values[:, i] for i, name in enumerate(header)}
+
+    @staticmethod
+    def _name(name):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            return name[2:-1]
+        return name
+
+    def __getitem__(self, name):
+        try:
+            return self.columns[name]
+        except KeyError:
+            raise WaveformError(f"no waveform {name}") from None
+
+    def at(self, name, time_ns):
+        if not self.time[0] <= time_ns <= self.time[-1]:
+            raise WaveformError(f"{time_ns} ns lies outside the run")
+        return float(np.interp(time_ns, self.time, self[name]))
+
+    def crossings(self, name, level, start_ns, stop_ns, rising=None):
+        """Times at which a waveform crosses level within [start_ns, stop_ns)."""
+        signal = self[name] - level
+        inside = (self.time >= start_ns) & (self.time < stop_ns)
+        index = np.nonzero(inside)[0]
+        if index.size < 2:
+            return []
+        signal, time = signal[index], self.time[index]
+        above = signal > 0
+        times = []
+        for i in np.nonzero(above[1:] != above[:-1])[0]:
+            if rising is not None and above[i + 1] != rising:
+                continue
+            fraction = signal[i] / (signal[i] - signal[i + 1])
+            times.append(float(time[i] + fraction * (time[i + 1] - time[i])))
+        return times
+
+
+def supply(waves):
+    level = float(np.median(waves["vdd"]))
+    if level < 0.5:
+        raise WaveformError(f"supply at {level} V")
+    return level
+
+
+def clock_edges(bench, waves, level):
+    edges = waves.crossings("clk", level / 2, 0.0, waves.time[-1], rising=True)
+    if len(edges) != len(bench.accesses):
+        raise WaveformError(f"{len(edges)} clock edges for {len(bench.accesses)} accesses")
+    return edges + [len(bench.accesses) * bench.period_ns + bench.period_ns]
+
+
+def count_errors(bench, waves, level, edges):
+    """Wrong q bits just before the next edge, and any q bit that moves while it must hold."""
+    errors = 0
+    expected = bench.expected_q()
+    held = bench.start_q
+    for index, access in enumerate(bench.accesses):
+        sample = min(edges[index + 1], waves.time[-1]) - SAMPLE_BEFORE_EDGE_NS
+        for bit in range(BITS):
+            name = f"q{bit}"
+            want = (expected[index] >> bit) & 1
+            if int(waves.at(name, sample) > level / 2) != want:
+                errors += 1
+            elif access.kind != "read":
+                inside = (waves.time >= edges[index]) & (waves.time <= sample)
+                logic = waves[name][inside] > level / 2
+                if np.any(logic != bool((held >> bit) & 1)):
+                    errors += 1
+        held = expected[index]
+    return errors
+
+
+def access_time(bench, waves, level, edges):
+    """Clock to the last q bit at 50%, worst over the measured reads.
+
+    A bit that never arrives within its cycle makes the access a whole period, the least it can be."""
+    worst = None
+    expected = bench.expected_q()
+    for index in bench.measured_reads():
+        before = expected[index - 1]
+        last = edges[index]
+        for bit in range(BITS):
+            if not (before ^ expected[index]) >> bit & 1:
+                continue
+            rising = bool(expected[index] >> bit & 1)
+            times = waves.crossings(f"q{bit}", level / 2, edges[index], edges[index + 1], rising)
+            last = max(last, times[0] if times else edges[index] + bench.period_ns)
+        worst = max(worst or 0.0, last - edges[index])
+    if worst is None:
+        raise WaveformError(f"{bench.name} has no measured read")
+    return worst
+
+
+def sense_time(waves, level, edges, index):
+    times = waves.crossings("xbank.sae", level / 2, edges[index], edges[index + 1], rising=True)
+    if not times:
+        raise WaveformError(f"sense enable never rises in access {index}")
+    return times[0]
+
+
+def far_differential(bench, waves, level, edges):
+    """Signed differential of the far column at sense enable, in percent of the supply.
+
+    The line that should stay high minus the line that should fall, so a swapped pair reads negative."""
+    worst = None
+    contents = bench.contents()
+    for index in bench.far_reads():
+        when = sense_time(waves, level, edges, index)
+        bit = contents[index][WORDS - 1] >> FAR_COLUMN & 1
+        high, low = ("xbank.bl15", "xbank.blb15") if bit else ("xbank.blb15", "xbank.bl15")
+        differential = (waves.at(high, when) - waves.at(low, when)) / level * 100
+        worst = differential if worst is None else min(worst, differential)
+    if worst is None:
+        raise WaveformError(f"{bench.name} has no measured read of word {WORDS - 1}")
+    return worst
+
+
+def wordline_to_sense(bench, waves, level, edges):
+    index = bench.far_reads()[-1]
+    rise = waves.crossings("xbank.wl15", level / 2, edges[index], edges[index + 1], rising=True)
+    if not rise:
+        raise WaveformError(f"wordline 15 never rises in access {index}")
+    return sense_time(waves, level, edges, index) - rise[0], rise[0] - edges[index]
+
+
+def supply_current(bench, waves, first, last, edges):
+    """Mean supply current over whole cycles first to last - 1, in uA."""
+    start, stop = edges[first], edges[last]
+    inside = (waves.time >= start) & (waves.time <= stop)
+    time = waves.time[inside]
+    current = -waves["i(vsupply)"][inside]
+    if time.size < 2:
+        raise WaveformError("no samples for the supply current")
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(time))
+    return charge / (time[-1] - time[0]) * 1e6
+
+
+def alternating_cycles(bench):
+    """The longest run of accesses that alternate write and read, starting with a write."""
+    kinds = [access.kind for access in bench.accesses]
+    best = (0, 0)
+    for start, kind in enumerate(kinds):
+        if kind != "write":
+            continue
+        stop = start
+        while stop < len(kinds) and kinds[stop] == ("write", "read")[(stop - start) % 2]:
+            stop += 1
+        stop = start + (stop - start) // 2 * 2
+        if stop - start > best[1] - best[0]:
+            best = (start, stop)
+    if best[1] - best[0] < 2:
+        raise WaveformError(f"{bench.name} has no alternating writes and reads")
+    return best
+
+
+def figures(bench: Bench, waves: Waveforms):
+    level = supply(waves)
+    edges = clock_edges(bench, waves, level)
+    result = {
+        "errors": count_errors(bench, waves, level, edges),
+        "t_access_ns": access_time(bench, waves, level, edges),
+        "dv_far_pct": far_differential(bench, waves, level, edges),
+    }
+    wl_sae, clk_wl = wordline_to_sense(bench, waves, level, edges)
+    result["t_wl_sae_ns"] = wl_sae
+    result["t_clk_wl_ns"] = clk_wl
+    if bench.name == "pattern_fast":
+        first, last = alternating_cycles(bench)
+        result["idd_ua"] = supply_current(bench, waves, first, last, edges)
+    return result
+
+
+PRINTED = {
+    "pattern_fast": ["errors", "t_access_ns", "dv_far_pct", "idd_ua"],
+    "pattern_lv": ["errors", "t_access_ns", "dv_far_pct"],
+    "read_fast": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
+    "read_lv": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
+}
+
+
+def stretch(folder):
+    bench = BENCHES["stretch"]
+    times = {}
+    for mode in ("fast", "lv"):
+        waves = Waveforms(Path(folder) / f"stretch_{mode}.data")
+        level = supply(waves)
+        times[mode], _ = wordline_to_sense(bench, waves, level, clock_edges(bench, waves, level))
+        if times[mode] <= 0:
+            raise WaveformError(f"sense enable ahead of the wordline in {mode} mode")
+    return {"t_wl_sae_fast_ns": times["fast"], "t_wl_sae_lv_ns": times["lv"],
+            "stretch_ratio": times["lv"] / times["fast"]}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in list(PRINTED) + ["stretch"]:
+        sys.exit("usage: python3 -m obeline.pattern pattern_fast|pattern_lv|read_fast|read_lv|stretch")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    name = argv[1]
+    try:
+        if name == "stretch":
+            values = stretch(folder)
+            names = list(values)
+        else:
+            values = figures(BENCHES[name], Waveforms(Path(folder) / f"{name}.data"))
+            names = PRINTED[name]
+    except WaveformError as error:
+        sys.exit(f"{name}: {error}")
+    for key in names:
+        value = values[key]
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,130 @@
+"""Access sequences of the macro benches, shared by the stimulus writer and the checker."""
+
+from dataclasses import dataclass, field
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+
+
+def checkerboard(word):
+    """Physical checkerboard: cell (row, column) holds (row + column + 1) mod 2."""
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+def inverse(value):
+    return ~value & MASK
+
+
+@dataclass(frozen=True)
+class Access:
+    kind: str  # "read", "write" or "idle"
+    word: int = 0
+    data: int = 0
+
+
+def read(word):
+    return Access("read", word)
+
+
+def write(word, data):
+    return Access("write", word, data)
+
+
+IDLE = Access("idle")
+
+
+@dataclass
+class Bench:
+    name: str
+    period_ns: float
+    lv: bool
+    supply: str  # deck parameter feeding the macro
+    accesses: list
+    start_q: int
+    array_start: dict = field(default_factory=dict)
+
+    def contents(self):
+        """Word contents before each access, starting from array_start."""
+        words = dict(self.array_start)
+        history = []
+        for access in self.accesses:
+            history.append(dict(words))
+            if access.kind == "write":
+                words[access.word] = access.data
+        return history
+
+    def expected_q(self):
+        """q held at the end of each access."""
+        held = self.start_q
+        result = []
+        for access, words in zip(self.accesses, self.contents()):
+            if access.kind == "read":
+                held = words[access.word]
+            result.append(held)
+        return result
+
+    def measured_reads(self):
+        """Reads that follow a read of the complement; the first read is never one."""
+        indices = []
+        previous = None
+        for index, (access, words) in enumerate(zip(self.accesses, self.contents())):
+            if access.kind != "read":
+                continue
+            data = words[access.word]
+            if previous is not None and previous == inverse(data):
+                indices.append(index)
+            previous = data
+        return indices
+
+    def far_reads(self):
+        return [i for i in self.measured_reads() if self.accesses[i].word == WORDS - 1]
+
+
+def inverse_checkerboard_array():
+    return {word: inverse(checkerboard(word)) for word in range(WORDS)}
+
+
+def pattern_accesses():
+    cb = checkerboard
+    accesses = [read(5)]
+
+    # checkerboard, each write followed by a read of the complement
+    accesses += [write(0, cb(0)), read(10), write(5, cb(5)), read(0),
+                 write(10, cb(10)), read(5), write(15, cb(15)), read(10), read(15)]
+
+    # its inverse
+    accesses += [write(0, inverse(cb(0))), read(10), write(5, inverse(cb(5))), read(0),
+                 write(10, inverse(cb(10))), read(5), write(15, inverse(cb(15))), read(10), read(15)]
+
+    # unchanged read, writes of the complement of the held q, partly changed reads
+    accesses += [read(15), write(5, cb(5)), read(5), write(10, cb(10)), read(10),
+                 write(0, 0xAA55), read(0), read(15), IDLE]
+    return accesses
+
+
+def read_accesses():
+    return [write(15, checkerboard(15)), write(14, checkerboard(14)),
+            read(15), read(14), read(15), IDLE]
+
+
+def stretch_accesses():
+    return [read(14), read(15), IDLE]
+
+
+def _bench(name, period_ns, lv, supply, accesses):
+    array = inverse_checkerboard_array()
+    bench = Bench(name, period_ns, lv, supply, accesses, 0, array)
+    first_read = next(a for a in accesses if a.kind == "read")
+    first_data = bench.contents()[accesses.index(first_read)][first_read.word]
+    bench.start_q = inverse(first_data)
+    return bench
+
+
+BENCHES = {
+    "pattern_fast": _bench("pattern_fast", 10.0, False, "vdd", pattern_accesses()),
+    "pattern_lv": _bench("pattern_lv", 20.0, True, "vlv", pattern_accesses()),
+    "read_fast": _bench("read_fast", 10.0, False, "vdd", read_accesses()),
+    "read_lv": _bench("read_lv", 20.0, True, "vlv", read_accesses()),
+    "stretch": _bench("stretch", 10.0, False, "vdd", stretch_accesses()),
+}

@@ -1,0 +1,162 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from obeline import pattern
+from obeline.sequence import BENCHES, BITS, WORDS
+
+CASES = Path(__file__).parent / "cases"
+SUPPLY = 1.8
+STEP_NS = 0.01
+
+
+def ramp(time, at, start, stop, width=0.05):
+    """A level that moves from start to stop, centred on at."""
+    return start + (stop - start) * np.clip((time - at) / width + 0.5, 0.0, 1.0)
+
+
+def synthetic(bench, access_ns=None, sense_ns=1.0, wordline_ns=0.6, differential=0.3,
+              swap=False, wrong=None, glitch=None):
+    """Waveforms of an ideal macro running bench, with known delays.
+
+    access_ns maps an access index to its clock-to-q time (default 2 ns); wrong = (access, bit)
+    leaves one bit at its old value; glitch = (access, bit) pulses one q bit inside that access."""
+    access_ns = access_ns or {}
+    period = bench.period_ns
+    stop = (len(bench.accesses) + 1) * period
+    time = np.arange(0.0, stop + STEP_NS / 2, STEP_NS)
+    columns = {"vdd": np.full_like(time, SUPPLY), "clk": np.zeros_like(time)}
+    for index in range(len(bench.accesses)):
+        edge = (index + 1) * period
+        columns["clk"] += ramp(time, edge, 0, SUPPLY) - ramp(time, edge + period / 2, 0, SUPPLY)
+
+    expected = bench.expected_q()
+    for bit in range(BITS):
+        level = np.full_like(time, SUPPLY * (bench.start_q >> bit & 1))
+        held = bench.start_q >> bit & 1
+        for index, access in enumerate(bench.accesses):
+            want = expected[index] >> bit & 1
+            if wrong == (index, bit):
+                want = held
+            if want != held:
+                edge = (index + 1) * period + access_ns.get(index, 2.0)
+                level = np.where(time >= edge - 0.025, ramp(time, edge, held * SUPPLY, want * SUPPLY), level)
+            if glitch == (index, bit):
+                edge = (index + 1) * period + 3.0
+                pulse = ramp(time, edge, 0, SUPPLY) - ramp(time, edge + 0.5, 0, SUPPLY)
+                level = level + (SUPPLY if not want else -SUPPLY) * pulse / SUPPLY
+            held = want
+        columns[f"q{bit}"] = level
+
+    bl = np.full_like(time, SUPPLY)
+    blb = np.full_like(time, SUPPLY)
+    sae = np.zeros_like(time)
+    wl15 = np.zeros_like(time)
+    contents = bench.contents()
+    for index, access in enumerate(bench.accesses):
+        edge = (index + 1) * period
+        if access.kind != "read":
+            continue
+        sae += ramp(time, edge + sense_ns, 0, SUPPLY) - ramp(time, edge + sense_ns + 1, 0, SUPPLY)
+        if access.word == WORDS - 1:
+            wl15 += ramp(time, edge + wordline_ns, 0, SUPPLY) - ramp(time, edge + sense_ns, 0, SUPPLY)
+            falling = "blb" if contents[index][access.word] >> 15 & 1 else "bl"
+            if swap:
+                falling = "bl" if falling == "blb" else "blb"
+            window = (time > edge + wordline_ns) & (time < edge + period / 2)
+            drop = np.where(window, differential * SUPPLY * np.clip((time - edge - wordline_ns)
+                                                                      / (sense_ns - wordline_ns), 0, 1), 0)
+            if falling == "bl":
+                bl -= drop
+            else:
+                blb -= drop
+    columns.update({"xbank.bl15": bl, "xbank.blb15": blb, "xbank.sae": sae, "xbank.wl15": wl15,
+                    "i(vsupply)": np.full_like(time, -150e-6)})
+    return time, columns
+
+
+def write_data(path, time, columns):
+    names = ["time"] + [f"v({name})" if not name.startswith("i(") else name for name in columns]
+    table = np.column_stack([time * 1e-9] + list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.7e")
+    return path
+
+
+def measure(tmp_path, bench_name, **options):
+    bench = BENCHES[bench_name]
+    path = write_data(tmp_path / "run.data", *synthetic(bench, **options))
+    return pattern.figures(bench, pattern.Waveforms(path))
+
+
+def test_clean_read_bench(tmp_path):
+    values = measure(tmp_path, "read_fast", access_ns={3: 2.5, 4: 2.0})
+    assert values["errors"] == 0
+    assert values["t_access_ns"] == pytest.approx(2.5, abs=0.02)
+    assert values["dv_far_pct"] == pytest.approx(30.0, abs=0.5)
+    assert values["t_wl_sae_ns"] == pytest.approx(0.4, abs=0.02)
+    assert values["t_clk_wl_ns"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_worst_access_in_both_orders(tmp_path):
+    first = measure(tmp_path, "read_fast", access_ns={3: 3.1, 4: 1.2})
+    second = measure(tmp_path, "read_fast", access_ns={3: 1.2, 4: 3.1})
+    assert first["t_access_ns"] == pytest.approx(3.1, abs=0.02)
+    assert second["t_access_ns"] == pytest.approx(3.1, abs=0.02)
+
+
+def test_first_read_is_not_measured(tmp_path):
+    values = measure(tmp_path, "read_fast", access_ns={2: 6.0})
+    assert values["t_access_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_swapped_bitlines_turn_the_sign(tmp_path):
+    straight = measure(tmp_path, "read_fast")["dv_far_pct"]
+    swapped = measure(tmp_path, "read_fast", swap=True)["dv_far_pct"]
+    assert straight == pytest.approx(30.0, abs=0.5)
+    assert swapped == pytest.approx(-30.0, abs=0.5)
+
+
+def test_wrong_bit_counts(tmp_path):
+    values = measure(tmp_path, "read_fast", wrong=(3, 7))
+    assert values["errors"] >= 1
+
+
+def test_q_moving_during_write_counts(tmp_path):
+    bench = BENCHES["pattern_fast"]
+    write = next(i for i, a in enumerate(bench.accesses) if a.kind == "write")
+    assert measure(tmp_path, "pattern_fast", glitch=(write, 4))["errors"] == 1
+    assert measure(tmp_path, "pattern_fast")["errors"] == 0
+
+
+def test_supply_current(tmp_path):
+    assert measure(tmp_path, "pattern_fast")["idd_ua"] == pytest.approx(150.0, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pattern.WaveformError):
+        pattern.Waveforms(tmp_path / "absent.data")
+
+
+@pytest.mark.parametrize("case", ["pattern_garbled.data", "pattern_truncated.data"])
+def test_garbled_file_fails(case):
+    with pytest.raises(pattern.WaveformError):
+        pattern.Waveforms(CASES / case)
+
+
+def test_missing_signal_fails(tmp_path):
+    bench = BENCHES["read_fast"]
+    time, columns = synthetic(bench)
+    del columns["xbank.sae"]
+    path = write_data(tmp_path / "run.data", time, columns)
+    with pytest.raises(pattern.WaveformError):
+        pattern.figures(bench, pattern.Waveforms(path))
+
+
+def test_post_exits_non_zero_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        pattern.main(["pattern", "read_fast"])
+    assert stop.value.code not in (0, None)
