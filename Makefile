@@ -34,8 +34,10 @@ pytest:
 signoff: build
 	signoff run $(CONFIG)
 
+# the README's results table from the last sign-off run, named by RUN_LABEL
 results:
-	$(PYTHON) tools/results_table.py build/signoff/obeline_bank/spec/values.csv
+	test -n "$(RUN_LABEL)" || { echo "make results needs RUN_LABEL='what run made the figures'"; exit 1; }
+	$(PYTHON) tools/results_table.py build/signoff/obeline_bank/spec/values.csv "$(RUN_LABEL)"
 
 clean:
 	rm -rf build
