@@ -18,7 +18,7 @@ build/ip/array.sp: tools/make_array.py
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/make_array.py $@
 
-build/stimulus/.done: obeline/stimulus.py obeline/sequence.py
+build/stimulus/.done: obeline/stimulus.py obeline/sequence.py ip/array.sp
 	$(PYTHON) -m obeline.stimulus build/stimulus
 	touch $@
 

@@ -41,9 +41,9 @@ xout qb q vdd vss ctl_inv wn=0.42 wp=0.84 $ output buffer
 
 .subckt control clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss
 
-* clock buffer into the 27 registers
-xck1 clk clkn vdd vss ctl_inv wn=1 wp=2 $ first stage, small load on the clk pin
-xck2 clkn clkb vdd vss ctl_inv wn=4 wp=8 $ about 90 fF of flop clock pins and wire
+* clock buffer into the address, ce and we registers
+xck1 clk clkn vdd vss ctl_inv wn=0.42 wp=0.84 $ first stage, minimum load on the clk pin
+xck2 clkn clkb vdd vss ctl_inv wn=1.5 wp=3 $ 11 flop clock pins, the write clock gate and wire, about 35 fF
 cclkn clkn vss 2f
 
 * dummy register toggles each access and trails every input register by four gates
@@ -67,8 +67,8 @@ xdet rbl det vdd vss ctl_inv wn=0.84 wp=0.84 $ single-gate detector, trips a lit
 xf1 ngo firedb fired vdd vss ctl_nor2 $ reset by the end of go
 xf2 det fired firedb vdd vss ctl_nor2 $ set by the detector
 
-* low-voltage stretch: fired_s trails fired by the delay chain while lv is high
-xsd1 fired sd1 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+* low-voltage stretch: fired_s trails fired by the delay chain while lv is high; the chain idles in fast mode
+xsd1 fired lv sd1 vdd vss ctl_nand2 $ enters the chain only while lv is high, so fast mode leaves it still
 xsd2 sd1 sd2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xsd3 sd2 sd3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xsd4 sd3 sd4 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
@@ -77,8 +77,8 @@ xsw lv sdn swn vdd vss ctl_nand2 $ high unless lv is set and the delay has not r
 xfs1 fired swn nfs vdd vss ctl_nand2 $ minimum nand
 xfs2 nfs fs vdd vss ctl_inv wn=0.84 wp=1.68 $ fired_s to three gates and the extension
 
-* write extension after fired_s
-xwx1 fs wx1 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+* write extension after fired_s; the chain idles on reads, where rdstop ends the wordline
+xwx1 fs we_r wx1 vdd vss ctl_nand2 $ enters the chain only on a write, so reads leave it still
 xwx2 wx1 wx2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx3 wx2 wx3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx4 wx3 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage

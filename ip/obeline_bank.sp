@@ -15,22 +15,25 @@ xrp6 pa6 clkb pr6 prb6 vdd vss dff
 xrp7 pa7 clkb pr7 prb7 vdd vss dff
 xrce ce clkb ce_r ce_rb vdd vss dff
 xrwe we clkb we_r we_rb vdd vss dff
-xrd0 d0 clkb dr0 drb0 vdd vss dff
-xrd1 d1 clkb dr1 drb1 vdd vss dff
-xrd2 d2 clkb dr2 drb2 vdd vss dff
-xrd3 d3 clkb dr3 drb3 vdd vss dff
-xrd4 d4 clkb dr4 drb4 vdd vss dff
-xrd5 d5 clkb dr5 drb5 vdd vss dff
-xrd6 d6 clkb dr6 drb6 vdd vss dff
-xrd7 d7 clkb dr7 drb7 vdd vss dff
-xrd8 d8 clkb dr8 drb8 vdd vss dff
-xrd9 d9 clkb dr9 drb9 vdd vss dff
-xrd10 d10 clkb dr10 drb10 vdd vss dff
-xrd11 d11 clkb dr11 drb11 vdd vss dff
-xrd12 d12 clkb dr12 drb12 vdd vss dff
-xrd13 d13 clkb dr13 drb13 vdd vss dff
-xrd14 d14 clkb dr14 drb14 vdd vss dff
-xrd15 d15 clkb dr15 drb15 vdd vss dff
+
+* data registers clock only on writes
+xcg clkb we gclk vdd vss clock_gate
+xrd0 d0 gclk dr0 drb0 vdd vss dff
+xrd1 d1 gclk dr1 drb1 vdd vss dff
+xrd2 d2 gclk dr2 drb2 vdd vss dff
+xrd3 d3 gclk dr3 drb3 vdd vss dff
+xrd4 d4 gclk dr4 drb4 vdd vss dff
+xrd5 d5 gclk dr5 drb5 vdd vss dff
+xrd6 d6 gclk dr6 drb6 vdd vss dff
+xrd7 d7 gclk dr7 drb7 vdd vss dff
+xrd8 d8 gclk dr8 drb8 vdd vss dff
+xrd9 d9 gclk dr9 drb9 vdd vss dff
+xrd10 d10 gclk dr10 drb10 vdd vss dff
+xrd11 d11 gclk dr11 drb11 vdd vss dff
+xrd12 d12 gclk dr12 drb12 vdd vss dff
+xrd13 d13 gclk dr13 drb13 vdd vss dff
+xrd14 d14 gclk dr14 drb14 vdd vss dff
+xrd15 d15 gclk dr15 drb15 vdd vss dff
 
 * timing, decoder and array
 xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss control
@@ -56,8 +59,8 @@ xcol14 bl14 blb14 dr14 preb wen sae q14 done14 vdd vss column
 xcol15 bl15 blb15 dr15 preb wen sae q15 done15 vdd vss column
 xcmp done0 done1 done2 done3 done4 done5 done6 done7 done8 done9 done10 done11 done12 done13 done14 done15 done vdd vss completion
 
-* top-level wires: clock tree over 27 registers, enables across 16 columns
-cclkb clkb vss 10f
+* top-level wires: clock tree over 11 registers and the clock gate, enables across 16 columns
+cclkb clkb vss 6f
 csae sae vss 6f
 cpreb preb vss 6f
 cwen wen vss 6f

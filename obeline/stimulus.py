@@ -18,6 +18,7 @@ OUTPUT_LATCH_NODES = ("xbank.xcol{column}.xlatch.set", "xbank.xcol{column}.xlatc
 REGISTERS = ([f"xbank.xrp{line}" for line in range(8)] + ["xbank.xrce", "xbank.xrwe"]
              + [f"xbank.xrd{bit}" for bit in range(BITS)] + ["xbank.xctl.xdummy"])
 PHASE_LATCH = "xbank.xctl.xph.m"
+CLOCK_GATE_LATCH = "xbank.xcg.m"
 ARRAY = Path(__file__).resolve().parent.parent / "ip" / "array.sp"
 
 
@@ -90,9 +91,10 @@ def start_state(bench):
     # edge cells hold 0 so that none starts at its metastable point
     lines += [f".ic v(xbank.xarr.{name}.q)=0 v(xbank.xarr.{name}.qb)={{vsup}}" for name in edge_cells()]
 
-    # registers cleared, and the dummy register in the phase of the last finished access
+    # registers cleared, the dummy register in the phase of the last finished access, write clock gate shut
     lines += [f".ic v({register}.s)=0" for register in REGISTERS]
     lines.append(f".ic v({PHASE_LATCH})=0")
+    lines.append(f".ic v({CLOCK_GATE_LATCH})=0")
     return lines
 
 
