@@ -2,6 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/obeline_bank.toml
 CORNER ?= tt
 
+# a macro run holds about 3.3 GB, so four at a time fit in 24 GB
+JOBS ?= 4
+
 .PHONY: all generate build pattern test pytest signoff results clean
 
 all: build
@@ -14,7 +17,7 @@ generate:
 # fresh copies that the sign-off compares with the committed ones
 build: build/ip/array.sp build/stimulus/.done
 
-build/ip/array.sp: tools/make_array.py
+build/ip/array.sp: tools/make_array.py ip/bitcell.sp
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/make_array.py $@
 
@@ -32,7 +35,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # the README's results table from the last sign-off run, named by RUN_LABEL
 results:

@@ -5,8 +5,7 @@ obeline_bank alternating reads of words 15 and 14, fast mode at vdd
 .param vsup={vdd}
 vsupply vdd 0 {vsup}
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
-* start from the stimulus start state; the operating point with it takes minutes of gmin stepping when cold
-.tran 10p 70n 0 100p uic
+.tran 10p 70n 0 100p
 .control
 set num_threads=1
 run

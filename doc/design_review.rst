@@ -26,7 +26,7 @@ configuration; ``tests/...`` is a pytest test.
      - go is raised by a dummy register on the same clock buffer that trails every input register by
        four gate delays. Precharge release, wen and wlen all follow go.
      - pattern_fast and pattern_lv, in which every write is followed by a read of another word that
-       holds the complement. Met at tt; the other corners wait for the corner work.
+       holds the complement. Met at all five locked corners on the schematic.
    * - R2
      - The sense latch was precharged with its isolation devices on, so vdd fed the bitlines through
        them, the latch saw half the differential, and writes fought the latch.
@@ -72,7 +72,8 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - The decks set their maximum step and save only what they measure. The solver runs KLU with
        device bypass. The planted fault aims at a row judged at tt alone.
-     - CI's run time; doc/notes/cpu_time.rst records each macro transient.
+     - CI's run time; doc/notes/cpu_time.rst records each macro transient. The plan's CPU budgets
+       that are missed stand in signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.
@@ -92,7 +93,7 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - The sweep starts from a set state, prints it as a figure, and takes the margin at the jump of
        the inner node.
-     - write_margin (start-state figure); tests/test_write_margin.py.
+     - the project row wm_start_state on write_margin's start-state figure; tests/test_write_margin.py.
    * - R11
      - A swapped bitline pair still gave the same magnitude, so the differential rows could not fail.
      - serious
@@ -102,7 +103,8 @@ configuration; ``tests/...`` is a pytest test.
      - sae rose and fell within 0.3 ns at ss, shorter than the latch and output latch need.
      - moderate
      - sae is held until the completion block reports every column done.
-     - pattern benches and access rows. Met at tt; ss waits for the corner work.
+     - pattern benches and access rows. Met at all five locked corners on the schematic, ss
+       included.
    * - R13
      - write_driver had no vdd and no complement of d.
      - moderate
@@ -133,9 +135,10 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - Each column's done is high while its sense outputs are resolved and q agrees with them, and
        the completion block ANDs the 16 of them.
-     - pattern_fast and pattern_lv read unchanged data (a second read of word 15) and partly changed
-       data (word 0 written with 0xAA55 and read, then word 15). The planted fault
-       done_from_inverse_q.
+     - The project rows read_completes_fast and read_completes_lv count accesses whose sense enable
+       is still high just before the next clock edge. pattern_fast and pattern_lv read unchanged
+       data (a second read of word 15) and partly changed data (word 0 written with 0xAA55 and
+       read, then word 15). The planted fault done_from_inverse_q.
    * - R18
      - A write could leak into q: wen falls with the wordline, the isolation devices open while the
        written bitline is still near 0 V, and a sense node falls towards the output latch's trip
@@ -143,5 +146,6 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - The sense outputs are gated by sae, so the output latch cannot move unless sae is high, and
        sae never rises on a write.
-     - pattern_fast and pattern_lv write the complement of the held q twice and check q at every time
-       point of those cycles. Met at tt; ff at 125 C and 1.98 V waits for the corner work.
+     - The project rows write_keeps_q_fast and write_keeps_q_lv count q bits that move at any time
+       point of a write. pattern_fast and pattern_lv write the complement of the held q twice.
+       Met at all five locked corners on the schematic, ff at 125 C and 1.98 V included.

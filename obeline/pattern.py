@@ -20,6 +20,10 @@ class WaveformError(Exception):
     pass
 
 
+class MissingEvent(WaveformError):
+    """An edge that the circuit never made, so a figure timed from it has no value."""
+
+
 class Waveforms:
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
 
@@ -94,25 +98,52 @@ def clock_edges(bench, waves, level):
     return edges + [len(bench.accesses) * bench.period_ns + bench.period_ns]
 
 
+def sample_time(waves, edges, index):
+    return min(edges[index + 1], waves.time[-1]) - SAMPLE_BEFORE_EDGE_NS
+
+
+def moved_bits(waves, level, edges, index, held):
+    """q bits that leave the held value at any time point of access index, up to its sample."""
+    inside = (waves.time >= edges[index]) & (waves.time <= sample_time(waves, edges, index))
+    return {bit for bit in range(BITS)
+            if np.any((waves[f"q{bit}"][inside] > level / 2) != bool((held >> bit) & 1))}
+
+
 def count_errors(bench, waves, level, edges):
     """Wrong q bits just before the next edge, and any q bit that moves while it must hold."""
     errors = 0
     expected = bench.expected_q()
     held = bench.start_q
     for index, access in enumerate(bench.accesses):
-        sample = min(edges[index + 1], waves.time[-1]) - SAMPLE_BEFORE_EDGE_NS
-        for bit in range(BITS):
-            name = f"q{bit}"
-            want = (expected[index] >> bit) & 1
-            if int(waves.at(name, sample) > level / 2) != want:
-                errors += 1
-            elif access.kind != "read":
-                inside = (waves.time >= edges[index]) & (waves.time <= sample)
-                logic = waves[name][inside] > level / 2
-                if np.any(logic != bool((held >> bit) & 1)):
-                    errors += 1
+        sample = sample_time(waves, edges, index)
+        wrong = {bit for bit in range(BITS)
+                 if int(waves.at(f"q{bit}", sample) > level / 2) != (expected[index] >> bit) & 1}
+        if access.kind != "read":
+            wrong |= moved_bits(waves, level, edges, index, held)
+        errors += len(wrong)
         held = expected[index]
     return errors
+
+
+def write_q_moves(bench, waves, level, edges):
+    """q bits that leave the held value at any time point of a write or idle cycle."""
+    moves = 0
+    expected = bench.expected_q()
+    held = bench.start_q
+    for index, access in enumerate(bench.accesses):
+        if access.kind != "read":
+            moves += len(moved_bits(waves, level, edges, index, held))
+        held = expected[index]
+    return moves
+
+
+def sae_overruns(bench, waves, level, edges):
+    """Accesses whose sense enable is still high just before the next clock edge."""
+    overruns = 0
+    for index in range(len(bench.accesses)):
+        if waves.at("xbank.sae", sample_time(waves, edges, index)) > level / 2:
+            overruns += 1
+    return overruns
 
 
 def access_time(bench, waves, level, edges):
@@ -139,7 +170,7 @@ def access_time(bench, waves, level, edges):
 def sense_time(waves, level, edges, index):
     times = waves.crossings("xbank.sae", level / 2, edges[index], edges[index + 1], rising=True)
     if not times:
-        raise WaveformError(f"sense enable never rises in access {index}")
+        raise MissingEvent(f"sense enable never rises in access {index}")
     return times[0]
 
 
@@ -164,7 +195,7 @@ def wordline_to_sense(bench, waves, level, edges):
     index = bench.far_reads()[-1]
     rise = waves.crossings("xbank.wl15", level / 2, edges[index], edges[index + 1], rising=True)
     if not rise:
-        raise WaveformError(f"wordline 15 never rises in access {index}")
+        raise MissingEvent(f"wordline 15 never rises in access {index}")
     return sense_time(waves, level, edges, index) - rise[0], rise[0] - edges[index]
 
 
@@ -199,25 +230,36 @@ def alternating_cycles(bench):
 
 
 def figures(bench: Bench, waves: Waveforms):
+    """Figures of one run, and the reason for each figure that a missing edge left without a value."""
     level = supply(waves)
     edges = clock_edges(bench, waves, level)
     result = {
         "errors": count_errors(bench, waves, level, edges),
         "t_access_ns": access_time(bench, waves, level, edges),
-        "dv_far_pct": far_differential(bench, waves, level, edges),
+        "write_q_moves": write_q_moves(bench, waves, level, edges),
+        "sae_overruns": sae_overruns(bench, waves, level, edges),
     }
-    wl_sae, clk_wl = wordline_to_sense(bench, waves, level, edges)
-    result["t_wl_sae_ns"] = wl_sae
-    result["t_clk_wl_ns"] = clk_wl
+    missing = {}
+
+    # timed from sae and wl15, which a broken circuit may never raise
+    try:
+        result["dv_far_pct"] = far_differential(bench, waves, level, edges)
+    except MissingEvent as error:
+        missing["dv_far_pct"] = str(error)
+    try:
+        result["t_wl_sae_ns"], result["t_clk_wl_ns"] = wordline_to_sense(bench, waves, level, edges)
+    except MissingEvent as error:
+        missing["t_wl_sae_ns"] = missing["t_clk_wl_ns"] = str(error)
+
     if bench.name == "pattern_fast":
         first, last = alternating_cycles(bench)
         result["idd_ua"] = supply_current(bench, waves, first, last, edges)
-    return result
+    return result, missing
 
 
 PRINTED = {
-    "pattern_fast": ["errors", "t_access_ns", "dv_far_pct", "idd_ua"],
-    "pattern_lv": ["errors", "t_access_ns", "dv_far_pct"],
+    "pattern_fast": ["errors", "t_access_ns", "dv_far_pct", "idd_ua", "write_q_moves", "sae_overruns"],
+    "pattern_lv": ["errors", "t_access_ns", "dv_far_pct", "write_q_moves", "sae_overruns"],
     "read_fast": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
     "read_lv": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
 }
@@ -243,16 +285,22 @@ def main(argv):
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")
     name = argv[1]
+    missing = {}
     try:
         if name == "stretch":
             values = stretch(folder)
             names = list(values)
         else:
-            values = figures(BENCHES[name], Waveforms(Path(folder) / f"{name}.data"))
+            values, missing = figures(BENCHES[name], Waveforms(Path(folder) / f"{name}.data"))
             names = PRINTED[name]
     except WaveformError as error:
         sys.exit(f"{name}: {error}")
+
+    # a figure without a value is left out, so that its row has none and fails
     for key in names:
+        if key in missing:
+            print(f"{name}: no {key}, {missing[key]}", file=sys.stderr)
+            continue
         value = values[key]
         print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4f}")
 

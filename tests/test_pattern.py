@@ -17,11 +17,13 @@ def ramp(time, at, start, stop, width=0.05):
 
 
 def synthetic(bench, access_ns=None, sense_ns=1.0, wordline_ns=0.6, differential=0.3,
-              swap=False, wrong=None, glitch=None):
+              swap=False, wrong=None, glitch=None, late_sae=None, no_sae=None):
     """Waveforms of an ideal macro running bench, with known delays.
 
     access_ns maps an access index to its clock-to-q time (default 2 ns); wrong = (access, bit)
-    leaves one bit at its old value; glitch = (access, bit) pulses one q bit inside that access."""
+    leaves one bit at its old value; glitch = (access, bit) pulses one q bit inside that access;
+    late_sae = access holds sense enable until 0.5 ns after the next clock edge; no_sae = access
+    never raises sense enable."""
     access_ns = access_ns or {}
     period = bench.period_ns
     stop = (len(bench.accesses) + 1) * period
@@ -56,9 +58,10 @@ def synthetic(bench, access_ns=None, sense_ns=1.0, wordline_ns=0.6, differential
     contents = bench.contents()
     for index, access in enumerate(bench.accesses):
         edge = (index + 1) * period
-        if access.kind != "read":
+        if access.kind != "read" or index == no_sae:
             continue
-        sae += ramp(time, edge + sense_ns, 0, SUPPLY) - ramp(time, edge + sense_ns + 1, 0, SUPPLY)
+        fall = edge + period + 0.5 if index == late_sae else edge + sense_ns + 1
+        sae += ramp(time, edge + sense_ns, 0, SUPPLY) - ramp(time, fall, 0, SUPPLY)
         if access.word == WORDS - 1:
             wl15 += ramp(time, edge + wordline_ns, 0, SUPPLY) - ramp(time, edge + sense_ns, 0, SUPPLY)
             falling = "blb" if contents[index][access.word] >> 15 & 1 else "bl"
@@ -88,7 +91,9 @@ def write_data(path, time, columns):
 def measure(tmp_path, bench_name, **options):
     bench = BENCHES[bench_name]
     path = write_data(tmp_path / "run.data", *synthetic(bench, **options))
-    return pattern.figures(bench, pattern.Waveforms(path))
+    values, missing = pattern.figures(bench, pattern.Waveforms(path))
+    assert not missing
+    return values
 
 
 def test_clean_read_bench(tmp_path):
@@ -129,6 +134,39 @@ def test_q_moving_during_write_counts(tmp_path):
     write = next(i for i, a in enumerate(bench.accesses) if a.kind == "write")
     assert measure(tmp_path, "pattern_fast", glitch=(write, 4))["errors"] == 1
     assert measure(tmp_path, "pattern_fast")["errors"] == 0
+
+
+def test_q_moves_counted_in_writes_only(tmp_path):
+    bench = BENCHES["pattern_fast"]
+    write = next(i for i, a in enumerate(bench.accesses) if a.kind == "write")
+    read = next(i for i, a in enumerate(bench.accesses) if a.kind == "read")
+    assert measure(tmp_path, "pattern_fast", glitch=(write, 4))["write_q_moves"] == 1
+    assert measure(tmp_path, "pattern_fast", glitch=(read, 4))["write_q_moves"] == 0
+    assert measure(tmp_path, "pattern_fast")["write_q_moves"] == 0
+
+
+def test_sense_enable_past_the_next_edge_counts(tmp_path):
+    bench = BENCHES["pattern_lv"]
+    reads = [i for i, a in enumerate(bench.accesses) if a.kind == "read"]
+    assert measure(tmp_path, "pattern_lv", late_sae=reads[2])["sae_overruns"] == 1
+    assert measure(tmp_path, "pattern_lv")["sae_overruns"] == 0
+
+
+def test_sense_enable_that_never_rises_leaves_its_figures_out(tmp_path, monkeypatch, capsys):
+    bench = BENCHES["pattern_fast"]
+    far = bench.far_reads()[-1]
+    write_data(tmp_path / "pattern_fast.data", *synthetic(bench, no_sae=far))
+    values, missing = pattern.figures(bench, pattern.Waveforms(tmp_path / "pattern_fast.data"))
+    assert set(missing) == {"dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns"}
+    assert f"access {far}" in missing["dv_far_pct"]
+    assert values["errors"] == 0
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pattern.main(["pattern", "pattern_fast"])
+    printed = capsys.readouterr()
+    assert "errors = 0" in printed.out
+    assert "dv_far_pct" not in printed.out
+    assert "no dv_far_pct" in printed.err
 
 
 def test_supply_current(tmp_path):

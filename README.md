@@ -9,10 +9,10 @@ that timing so that low-voltage reads (1.45 to 1.65 V, 50 MHz) keep their bitlin
 ## Block diagram
 
 ```
-          a0..a3 -> [ predecoder x2 ]   ce we d0..d15
-                          |8              |
-clk --> [ control: clock buffer, dummy register ] -> [ 26 input registers (dff) ]
-                          |                |
+          a0..a3 -> [ predecoder x2 ]   ce we            d0..d15
+                          |8              |                  |
+clk --> [ control: clock buffer, dummy register ] -> [ 10 registers ]    [ 16 data registers ]
+                          |                |   clkb, we -> [ clock_gate ] --^  (clocked on writes)
    [ control ]<-- ce_r, we_r, clkb ---------+
    |  go, replica wordline drivers (rwla always, rwlb in fast mode), rbl detector,
    |  lv stretch, sae, precharge, write and restore enables
@@ -61,6 +61,9 @@ Run the checkerboard pattern at the typical corner and print its figures:
 Run the tests (pytest, then `signoff run` on every configuration in signoff/), as CI does:
 
     make test
+
+The sign-off runs four simulations at a time (`make test JOBS=4`, the default), because one macro
+transient holds about 3.3 GB of memory.
 
 `make generate` types out the array netlist and the bench stimulus again after a change to their
 generators (tools/make_array.py, obeline/sequence.py); both are committed, and the sign-off checks
