@@ -69,6 +69,9 @@ transient holds about 3.3 GB of memory.
 generators (tools/make_array.py, obeline/sequence.py); both are committed, and the sign-off checks
 that they equal freshly built copies.
 
+`make results RUN_LABEL='...'` writes the results table above from the last sign-off run's
+build/signoff/obeline_bank/spec/values.csv, naming that run by the label.
+
 ## Layout of the repository
 
 | Path | Contents |
