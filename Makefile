@@ -2,8 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/obeline_bank.toml
 CORNER ?= tt
 
-# a macro run holds about 3.3 GB, so four at a time fit in 24 GB
-JOBS ?= 4
+# a macro run holds about 3.3 GB, so six at a time fit in 24 GB with 4 GB to spare
+JOBS ?= 6
 
 .PHONY: all generate build pattern test pytest signoff results clean
 

@@ -72,8 +72,10 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - The decks set their maximum step and save only what they measure. The solver runs KLU with
        device bypass. The planted fault aims at a row judged at tt alone.
-     - CI's run time; doc/notes/cpu_time.rst records each macro transient. The plan's CPU budgets
-       that are missed stand in signoff/pending.
+     - CI's run time; doc/notes/cpu_time.rst records each macro transient and splits two of them
+       into netlist, operating point and transient. Still open: the sign-off run of .ci/run on a
+       clean clone took 9414 s and failed on runs past their time-out, the held operating point of
+       the cold read decks being most of it. The missed budgets stand in signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.

@@ -91,10 +91,12 @@ def start_state(bench):
     # edge cells hold 0 so that none starts at its metastable point
     lines += [f".ic v(xbank.xarr.{name}.q)=0 v(xbank.xarr.{name}.qb)={{vsup}}" for name in edge_cells()]
 
-    # registers cleared, the dummy register in the phase of the last finished access, write clock gate shut
+    # registers cleared and the dummy register in the phase of the last finished access
     lines += [f".ic v({register}.s)=0" for register in REGISTERS]
     lines.append(f".ic v({PHASE_LATCH})=0")
-    lines.append(f".ic v({CLOCK_GATE_LATCH})=0")
+    # the write clock gate's latch is open while the clock is low, so it starts at the level of we
+    we = input_levels(bench)[0]["we"]
+    lines.append(f".ic v({CLOCK_GATE_LATCH})={{vsup*{we}}}")
     return lines
 
 

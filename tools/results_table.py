@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Write the README's results table from a sign-off run's spec/values.csv.
 
-The table replaces the lines between the results markers of the README.
+The table replaces the lines between the results markers of the README. Each row's status is the one
+that the run's report.json (two folders above values.csv) gives, so that a row with a run that gave
+no value is not shown as met on the runs that did.
 """
 
 import csv
+import json
 import sys
 import tomllib
 from collections import defaultdict
@@ -42,6 +45,18 @@ def read_values(path):
     return values
 
 
+STATUS = {"pass": "met", "fail": "missed", "error": "some runs gave no value"}
+
+
+def read_statuses(path):
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{path}: no spec items ({error})") from None
+    return {item["name"]: STATUS.get(item["status"], item["status"]) for item in items}
+
+
 def worst(spec, entries):
     """The entry nearest to failing its limit."""
     low, high = spec.get("min"), spec.get("max")
@@ -66,19 +81,23 @@ def limit_text(spec):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(values, specs, label):
+def table(values, specs, label, statuses):
     lines = [BEGIN, "",
-             f"Figures from {label}. Each row gives the worst value over the corners and samples that ran.",
+             f"Figures from {label}. Each row gives the worst value over the corners and samples that gave one, and the run's status of the row.",
              "",
              "| Row | Figure | Limit | Worst | Unit | Where | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         entries = values.get(name)
         if not entries:
-            lines.append(f"| {name} | {spec['about']} | {limit_text(spec)} | not run | | | | open |")
+            if statuses.get(name) == STATUS["error"]:
+                lines.append(f"| {name} | {spec['about']} | {limit_text(spec)} | no value | | | | {STATUS['error']} |")
+            else:
+                lines.append(f"| {name} | {spec['about']} | {limit_text(spec)} | not run | | | | open |")
             continue
         (value, where, unit, netlist), met = worst(spec, entries)
-        status = "met" if met else "missed"
+        # a row that the report does not list as an item (a stretch row) is judged here
+        status = statuses.get(name, "met" if met else "missed")
         lines.append(f"| {name} | {spec['about']} | {limit_text(spec)} | {value:.4g} | {unit} | {where} "
                      f"| {netlist} | {status} |")
     lines += ["", END]
@@ -93,7 +112,9 @@ def main(argv):
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{readme}: no results markers")
     start, stop = text.index(BEGIN), text.index(END)
-    new = text[:start] + table(read_values(argv[1]), spec_rows(CONFIG), argv[2]) + text[stop + 1:]
+    values_path = Path(argv[1])
+    statuses = read_statuses(values_path.parent.parent / "report.json")
+    new = text[:start] + table(read_values(values_path), spec_rows(CONFIG), argv[2], statuses) + text[stop + 1:]
     readme.write_text("\n".join(new) + "\n")
 
 

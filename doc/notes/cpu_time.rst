@@ -64,3 +64,66 @@ read_fast at tt and -40 C ran into its 8 minute time-out in that run, still in g
 macro benches now allow 25 to 30 minutes. The whole sign-off took about 66 minutes against the plan's
 30. The pattern benches and the whole run are over their budgets and stand in signoff/pending. No
 more than four macro runs fit in memory at once, because each holds about 3.3 GB.
+
+Where the time goes
+-------------------
+
+ngspice's ``rusage all`` was added to copies of two decks of the sign-off run of .ci/run on a clean
+clone of commit 307a681 (schematic, one thread, two copies running at a time on 8 cores):
+
+==========================  ============  ==================  ====================================
+Deck                        Netlist       Operating point     Transient
+==========================  ============  ==================  ====================================
+read_fast, tt, -40 C        40 s          566 s, 531 iter.    51 s, 864 points, 4519 iterations
+pattern_fast, tt, 27 C      38 s          99 s                293 s, 3745 points, 20403 iterations
+==========================  ============  ==================  ====================================
+
+The same read_fast deck given ``op`` in place of ``tran``, which leaves the ``.ic`` lines out, found its
+operating point in 5.7 s and 542 iterations. With the start state held, one iteration of the
+operating point costs about 1 s, against about 11 ms for one iteration of the transient. So the cold
+read and stretch decks spend most of their time in the held operating point, and the pattern decks
+in their transient.
+
+The subcircuit expansion costs 40 s only because signoff runs ngspice with ``ngbehavior=hsa``; the
+same deck without it took 610 s to expand (the kit's binned models are copied for each device).
+
+Tried on short copies of the read_fast deck at tt and -40 C (transient cut to 0.2 ns), none of
+which left gmin stepping sooner: the Sparse solver in place of KLU, ``bypass=0``, ``noopiter``,
+``rshunt=1e12``, and a start state of the write clock gate's latch that agrees with we (below). Each
+was stopped after 7 to 10 minutes, still stepping.
+
+The start state of the write clock gate's latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch is open while the clock is low, and the read benches begin with a write, so we is high at
+the start while ``.ic`` held the latch at 0 V: in the operating point of read_fast at tt and -40 C the
+we source gave 186 uA into the held node and its pin sat at 1.43 V. The stimulus now starts that latch
+at the level of we. This did not shorten the operating point.
+
+The sign-off run of .ci/run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run on a clean clone of commit 307a681 took 9414 s of wall time (the spec check 8915 s), beyond
+CI's 120 minutes, and ended SIGNOFF FAIL: runs that went past their 25 minute limit gave no value
+(pattern_fast at fs; read_fast at tt, -40 C and two more; read_lv at ff, -40 C and one more), four
+macro runs at a time.
+
+Why a held iteration is slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cause is not found yet. ngspice's CKTload (read in a public copy of the ngspice sources)
+enforces each ``.ic`` node of a transient's operating point at every iteration with a search of the
+matrix against every node of the circuit, but holding fewer nodes did not help. Two more trials on
+the short read_fast deck at tt and -40 C, each against the same deck as it stands (652 s, 583
+iterations, three other runs on the machine):
+
+* One node of each cross-coupled pair held (q of every cell and edge cell, the holding node of each
+  output latch; 371 held nodes in place of 713): 717 s, the same 583 iterations. Not kept.
+* The storage nodes set by ``.nodeset``, which ngspice enforces only in the first iterations, and 61
+  nodes still held: 395 s, but gmin stepping lost the start state, and every cell of the array ended
+  its operating point at 0.71 V on both sides. It cannot be used.
+
+The sign-off now runs six macro runs at a time in place of four (each holds about 3.3 GB of the
+machine's 24 GB) with ``patience = 2``, which doubles each run's time-out. What that gives over a
+whole sign-off run has not been measured yet, and a cheaper held operating point is still open
+(signoff/pending).
