@@ -124,6 +124,10 @@ iterations, three other runs on the machine):
   its operating point at 0.71 V on both sides. It cannot be used.
 
 The sign-off now runs six macro runs at a time in place of four (each holds about 3.3 GB of the
-machine's 24 GB) with ``patience = 2``, which doubles each run's time-out. What that gives over a
-whole sign-off run has not been measured yet, and a cheaper held operating point is still open
-(signoff/pending).
+machine's 24 GB) with ``patience = 2``, which doubles each run's time-out. A run of .ci/run on a
+clean clone of commit 69dffc6 made that way was stopped unfinished, 37 minutes into its spec check,
+when the session that started it ended. By then 9 of its 35 macro runs had finished: pattern_fast at
+all five corners (errors 0, write_q_moves 0, sae_overruns 0; fs at 2.6447 ns took about 32 minutes)
+and pattern_lv at tt, ss, ff and sf (errors 0). Each run had about 63% of a core with six at a time,
+against about 62% with four in the 307a681 run. At that pace the whole run would pass CI's 120
+minutes again, so a cheaper held operating point is still open (signoff/pending).
