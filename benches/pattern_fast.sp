@@ -3,9 +3,8 @@ obeline_bank checkerboard pattern, fast mode at vdd, 100 MHz
 .include ip/obeline_bank.sp
 .include benches/stimulus/pattern_fast.sp
 .param vsup={vdd}
-vsupply vdd 0 {vsup}
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
-.tran 10p 290n 0 100p
+.tran 10p 310n 0 100p uic
 .control
 set num_threads=1
 run

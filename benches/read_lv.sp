@@ -3,9 +3,8 @@ obeline_bank alternating reads of words 15 and 14, low-voltage mode at vlv
 .include ip/obeline_bank.sp
 .include benches/stimulus/read_lv.sp
 .param vsup={vlv}
-vsupply vdd 0 {vsup}
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
-.tran 10p 140n 0 200p
+.tran 10p 180n 0 200p uic
 .control
 set num_threads=1
 run

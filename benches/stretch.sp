@@ -3,9 +3,8 @@ obeline_bank wordline to sense enable in both modes at the same supply
 .include ip/obeline_bank.sp
 .include benches/stimulus/stretch.sp
 .param vsup={vdd}
-vsupply vdd 0 {vsup}
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
-.tran 10p 40n 0 100p
+.tran 10p 60n 0 100p uic
 .control
 set num_threads=1
 set wr_singlescale

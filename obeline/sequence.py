@@ -33,6 +33,9 @@ def write(word, data):
 
 IDLE = Access("idle")
 
+# ce is held low for two rising clock edges after the supply ramp, as the macro requires
+POWER_UP = [IDLE, IDLE]
+
 
 @dataclass
 class Bench:
@@ -113,6 +116,7 @@ def stretch_accesses():
 
 
 def _bench(name, period_ns, lv, supply, accesses):
+    accesses = POWER_UP + accesses
     array = inverse_checkerboard_array()
     bench = Bench(name, period_ns, lv, supply, accesses, 0, array)
     first_read = next(a for a in accesses if a.kind == "read")

@@ -96,8 +96,18 @@ def measure(tmp_path, bench_name, **options):
     return values
 
 
+def measured(bench_name):
+    return BENCHES[bench_name].measured_reads()
+
+
+def test_power_up_cycles_are_idle():
+    for bench in BENCHES.values():
+        assert [access.kind for access in bench.accesses[:2]] == ["idle", "idle"]
+
+
 def test_clean_read_bench(tmp_path):
-    values = measure(tmp_path, "read_fast", access_ns={3: 2.5, 4: 2.0})
+    first, second = measured("read_fast")
+    values = measure(tmp_path, "read_fast", access_ns={first: 2.5, second: 2.0})
     assert values["errors"] == 0
     assert values["t_access_ns"] == pytest.approx(2.5, abs=0.02)
     assert values["dv_far_pct"] == pytest.approx(30.0, abs=0.5)
@@ -106,14 +116,18 @@ def test_clean_read_bench(tmp_path):
 
 
 def test_worst_access_in_both_orders(tmp_path):
-    first = measure(tmp_path, "read_fast", access_ns={3: 3.1, 4: 1.2})
-    second = measure(tmp_path, "read_fast", access_ns={3: 1.2, 4: 3.1})
-    assert first["t_access_ns"] == pytest.approx(3.1, abs=0.02)
-    assert second["t_access_ns"] == pytest.approx(3.1, abs=0.02)
+    first, second = measured("read_fast")
+    slow_first = measure(tmp_path, "read_fast", access_ns={first: 3.1, second: 1.2})
+    slow_second = measure(tmp_path, "read_fast", access_ns={first: 1.2, second: 3.1})
+    assert slow_first["t_access_ns"] == pytest.approx(3.1, abs=0.02)
+    assert slow_second["t_access_ns"] == pytest.approx(3.1, abs=0.02)
 
 
 def test_first_read_is_not_measured(tmp_path):
-    values = measure(tmp_path, "read_fast", access_ns={2: 6.0})
+    bench = BENCHES["read_fast"]
+    first_read = next(i for i, a in enumerate(bench.accesses) if a.kind == "read")
+    assert first_read not in bench.measured_reads()
+    values = measure(tmp_path, "read_fast", access_ns={first_read: 6.0})
     assert values["t_access_ns"] == pytest.approx(2.0, abs=0.02)
 
 
@@ -125,7 +139,7 @@ def test_swapped_bitlines_turn_the_sign(tmp_path):
 
 
 def test_wrong_bit_counts(tmp_path):
-    values = measure(tmp_path, "read_fast", wrong=(3, 7))
+    values = measure(tmp_path, "read_fast", wrong=(measured("read_fast")[0], 7))
     assert values["errors"] >= 1
 
 
