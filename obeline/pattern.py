@@ -110,15 +110,19 @@ def moved_bits(waves, level, edges, index, held):
 
 
 def count_errors(bench, waves, level, edges):
-    """Wrong q bits just before the next edge, and any q bit that moves while it must hold."""
+    """Wrong q bits just before the next edge, and any q bit that moves while it must hold.
+
+    Accesses before q is first defined are not judged."""
     errors = 0
     expected = bench.expected_q()
     held = bench.start_q
     for index, access in enumerate(bench.accesses):
+        if expected[index] is None:
+            continue
         sample = sample_time(waves, edges, index)
         wrong = {bit for bit in range(BITS)
                  if int(waves.at(f"q{bit}", sample) > level / 2) != (expected[index] >> bit) & 1}
-        if access.kind != "read":
+        if access.kind != "read" and held is not None:
             wrong |= moved_bits(waves, level, edges, index, held)
         errors += len(wrong)
         held = expected[index]
@@ -131,7 +135,7 @@ def write_q_moves(bench, waves, level, edges):
     expected = bench.expected_q()
     held = bench.start_q
     for index, access in enumerate(bench.accesses):
-        if access.kind != "read":
+        if access.kind != "read" and held is not None:
             moves += len(moved_bits(waves, level, edges, index, held))
         held = expected[index]
     return moves
@@ -211,6 +215,17 @@ def supply_current(bench, waves, first, last, edges):
     return charge / (time[-1] - time[0]) * 1e6
 
 
+def idle_cycles(bench):
+    """The trailing idle accesses, less the first, which still ends the access before it."""
+    stop = len(bench.accesses)
+    start = stop
+    while start > 0 and bench.accesses[start - 1].kind == "idle":
+        start -= 1
+    if stop - start < 3:
+        raise WaveformError(f"{bench.name} ends with fewer than three idle cycles")
+    return start + 1, stop
+
+
 def alternating_cycles(bench):
     """The longest run of accesses that alternate write and read, starting with a write."""
     kinds = [access.kind for access in bench.accesses]
@@ -254,6 +269,9 @@ def figures(bench: Bench, waves: Waveforms):
     if bench.name == "pattern_fast":
         first, last = alternating_cycles(bench)
         result["idd_ua"] = supply_current(bench, waves, first, last, edges)
+    if bench.name == "power_up":
+        first, last = idle_cycles(bench)
+        result["idle_ua"] = supply_current(bench, waves, first, last, edges)
     return result, missing
 
 
@@ -262,6 +280,7 @@ PRINTED = {
     "pattern_lv": ["errors", "t_access_ns", "dv_far_pct", "write_q_moves", "sae_overruns"],
     "read_fast": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
     "read_lv": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
+    "power_up": ["errors", "t_access_ns", "write_q_moves", "sae_overruns", "idle_ua"],
 }
 
 
@@ -280,7 +299,7 @@ def stretch(folder):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in list(PRINTED) + ["stretch"]:
-        sys.exit("usage: python3 -m obeline.pattern pattern_fast|pattern_lv|read_fast|read_lv|stretch")
+        sys.exit("usage: python3 -m obeline.pattern " + "|".join(list(PRINTED) + ["stretch"]))
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")

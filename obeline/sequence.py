@@ -44,8 +44,9 @@ class Bench:
     lv: bool
     supply: str  # deck parameter feeding the macro
     accesses: list
-    start_q: int
+    start_q: int  # None where no latch is given a start value
     array_start: dict = field(default_factory=dict)
+    ramp_ns: float = 2.0
 
     def contents(self):
         """Word contents before each access, starting from array_start."""
@@ -58,7 +59,7 @@ class Bench:
         return history
 
     def expected_q(self):
-        """q held at the end of each access."""
+        """q held at the end of each access, None while it is undefined."""
         held = self.start_q
         result = []
         for access, words in zip(self.accesses, self.contents()):
@@ -115,6 +116,21 @@ def stretch_accesses():
     return [read(14), read(15), IDLE]
 
 
+def power_up_accesses():
+    """Words written and read back after a power-up with no start state, then idle cycles."""
+    words = {0: 0xAAAA, 5: 0x5555, 10: 0xAAAA, 15: 0x5555}
+    accesses = [write(word, data) for word, data in words.items()]
+    accesses += [read(word) for word in words] + [read(0)]
+    return accesses + [IDLE] * 4
+
+
+def _power_up_bench():
+    # The supply ramps over two clock periods with the clock running, then ce stays low for
+    # two more edges. No storage node is biased, so q and the array are undefined until set.
+    accesses = [IDLE, IDLE] + POWER_UP + power_up_accesses()
+    return Bench("power_up", 10.0, False, "vdd", accesses, None, {}, ramp_ns=20.0)
+
+
 def _bench(name, period_ns, lv, supply, accesses):
     accesses = POWER_UP + accesses
     array = inverse_checkerboard_array()
@@ -131,4 +147,5 @@ BENCHES = {
     "read_fast": _bench("read_fast", 10.0, False, "vdd", read_accesses()),
     "read_lv": _bench("read_lv", 20.0, True, "vlv", read_accesses()),
     "stretch": _bench("stretch", 10.0, False, "vdd", stretch_accesses()),
+    "power_up": _power_up_bench(),
 }

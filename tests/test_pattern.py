@@ -35,10 +35,10 @@ def synthetic(bench, access_ns=None, sense_ns=1.0, wordline_ns=0.6, differential
 
     expected = bench.expected_q()
     for bit in range(BITS):
-        level = np.full_like(time, SUPPLY * (bench.start_q >> bit & 1))
-        held = bench.start_q >> bit & 1
+        held = (bench.start_q or 0) >> bit & 1
+        level = np.full_like(time, SUPPLY * held)
         for index, access in enumerate(bench.accesses):
-            want = expected[index] >> bit & 1
+            want = held if expected[index] is None else expected[index] >> bit & 1
             if wrong == (index, bit):
                 want = held
             if want != held:
@@ -212,3 +212,28 @@ def test_post_exits_non_zero_without_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         pattern.main(["pattern", "read_fast"])
     assert stop.value.code not in (0, None)
+
+
+def test_power_up_judged_from_the_first_read(tmp_path):
+    bench = BENCHES["power_up"]
+    first_read = next(i for i, a in enumerate(bench.accesses) if a.kind == "read")
+    assert measure(tmp_path, "power_up", wrong=(first_read - 1, 3))["errors"] == 0
+    assert measure(tmp_path, "power_up", wrong=(first_read, 3))["errors"] == 1
+    assert measure(tmp_path, "power_up")["errors"] == 0
+
+
+def test_idle_current_from_the_trailing_idle_cycles(tmp_path):
+    bench = BENCHES["power_up"]
+    time, columns = synthetic(bench)
+    first, last = pattern.idle_cycles(bench)
+    assert bench.accesses[first - 1].kind == "idle" and last == len(bench.accesses)
+    idle = time >= (first + 1) * bench.period_ns
+    columns["i(vsupply)"] = np.where(idle, -20e-6, -400e-6)
+    path = write_data(tmp_path / "run.data", time, columns)
+    values, _ = pattern.figures(bench, pattern.Waveforms(path))
+    assert values["idle_ua"] == pytest.approx(20.0, rel=1e-2)
+
+
+def test_idle_current_needs_idle_cycles():
+    with pytest.raises(pattern.WaveformError):
+        pattern.idle_cycles(BENCHES["pattern_fast"])
