@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan,
-and a second time by reading the plan against the specification. The findings are kept here in the
-project's terms, each with the test or run that covers it. Where that test or run waits for later
+a second time by reading the plan against the specification (R17, R18), and a third time on the
+built macro by reading its netlists and running it on the schematic (R19 to R24). The findings are
+kept here in the project's terms, each with the test or run that covers it. Where that test or run waits for later
 work (corners, layout, the model, the controller, the bridge study), the item is on the list in
 signoff/pending and the table says so.
 
@@ -151,3 +152,50 @@ configuration; ``tests/...`` is a pytest test.
      - The project rows write_keeps_q_fast and write_keeps_q_lv count q bits that move at any time
        point of a write. pattern_fast and pattern_lv write the complement of the held q twice.
        Met at all five locked corners on the schematic, ff at 125 C and 1.98 V included.
+   * - R19
+     - Every macro deck held its start state through a transient operating point, at about 1 s a
+       Newton iteration and over 500 iterations cold, so read_fast at tt, -40 C took 6 to 11 minutes
+       and the sign-off runs passed CI's time with runs cut at their time-out.
+     - serious
+     - Every macro bench starts from a power-up: the supply ramps from 0 V, the transient runs with
+       uic, both nodes of every storage element are biased 0.15 V against 0 V, and ce is held low for
+       two edges. The held start is gone.
+     - CI's run time; doc/notes/cpu_time.rst records each macro run's time. The tt figures equal the
+       held start's within 0.1%.
+   * - R20
+     - The replica does not time the read: the far bitline falls the full supply within 0.35 ns of
+       the wordline and sae follows about 0.55 ns of fixed gates after the detector, so the far
+       cell's differential at sae is 98 to 100% of the supply and a weak cell is protected only by
+       gate delay. rbl lacks a data bitline's sense-node load.
+     - serious
+     - A short path from the detector to sae, the data wordline stopped from the detector's latch,
+       rbl loaded like a data bitline, and k and the lv stretch set for about 20% and 35% of the
+       supply at tt.
+     - dv_fast, dv_lv; the project rows sense_window and far_cell_mismatch.
+   * - R21
+     - Supply current 396 uA at tt against 300 uA: full-swing bitlines with their sense nodes,
+       register clocks, enable tapers, isolation control and short-circuit current.
+     - serious
+     - Cuts at each load, measured first by splitting the supply by block.
+     - idd; the measured split and the attempts in doc/notes/supply_current.rst.
+   * - R22
+     - Power-up was never shown: the predecoded address registers are not one-hot at power-up, so
+       several wordlines can rise, and with the clock running a spurious access can swallow the
+       first real one.
+     - serious
+     - ce must be held low for two rising clock edges after the supply is valid (README, ports), and
+       every macro bench follows that rule from its power-up.
+     - the project row power_up: the supply ramps over 20 ns with the clock running and no node
+       given a start value, ce is low for two more edges, and four words are written and read back.
+   * - R23
+     - done was built from q at the pin, so sae, restore and go wait on the customer's load.
+     - moderate
+     - done from the output latch's own node.
+     - read_fast with 100 fF on every q must complete every access.
+   * - R24
+     - ce low is not idle: the address, we and dummy registers clock on every edge and the write
+       clock gate opens on the raw we pin.
+     - moderate
+     - Registers gated with ce.
+     - the idle supply current idle_ua of the power_up bench (clock running, ce low), printed for
+       the datasheet.

@@ -281,6 +281,7 @@ PRINTED = {
     "read_fast": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
     "read_lv": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
     "power_up": ["errors", "t_access_ns", "write_q_moves", "sae_overruns", "idle_ua"],
+    "mode_switch": ["errors", "t_access_ns", "write_q_moves", "sae_overruns"],
 }
 
 

@@ -47,6 +47,7 @@ class Bench:
     start_q: int  # None where no latch is given a start value
     array_start: dict = field(default_factory=dict)
     ramp_ns: float = 2.0
+    lv_levels: list = None  # lv pin level for each access, where it changes within the run
 
     def contents(self):
         """Word contents before each access, starting from array_start."""
@@ -124,6 +125,27 @@ def power_up_accesses():
     return accesses + [IDLE] * 4
 
 
+def mode_switch_accesses():
+    """Reads in fast mode, lv raised with ce low for a whole cycle, reads, and back again.
+
+    Each entry is an access and the lv level from the middle of the cycle before it."""
+    cb = checkerboard
+    fast = [(write(15, cb(15)), 0), (write(14, cb(14)), 0), (read(15), 0), (read(14), 0)]
+    to_lv = [(IDLE, 0), (IDLE, 1), (read(15), 1), (read(14), 1), (read(15), 1)]
+    to_fast = [(IDLE, 1), (IDLE, 0), (read(14), 0), (read(15), 0), (IDLE, 0)]
+    return fast + to_lv + to_fast
+
+
+def _mode_switch_bench():
+    steps = [(IDLE, 0)] * len(POWER_UP) + mode_switch_accesses()
+    accesses = [access for access, _ in steps]
+    bench = Bench("mode_switch", 20.0, False, "vmode", accesses, 0, inverse_checkerboard_array())
+    bench.lv_levels = [level for _, level in steps]
+    first_read = next(a for a in accesses if a.kind == "read")
+    bench.start_q = inverse(bench.contents()[accesses.index(first_read)][first_read.word])
+    return bench
+
+
 def _power_up_bench():
     # The supply ramps over two clock periods with the clock running, then ce stays low for
     # two more edges. No storage node is biased, so q and the array are undefined until set.
@@ -148,4 +170,5 @@ BENCHES = {
     "read_lv": _bench("read_lv", 20.0, True, "vlv", read_accesses()),
     "stretch": _bench("stretch", 10.0, False, "vdd", stretch_accesses()),
     "power_up": _power_up_bench(),
+    "mode_switch": _mode_switch_bench(),
 }

@@ -121,8 +121,12 @@ def render(bench):
     for pin in pins:
         lines.append(f"v{pin} {pin}_source 0 " + pwl(pin_points(bench, levels, pin)))
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
-    lines.append(f".param lvon={int(bench.lv)}")
-    lines.append(f"vlv lv_source 0 pwl(0 0 {bench.ramp_ns}n {{vsup*lvon}})")
+    if bench.lv_levels:
+        lv_levels = [{"lv": level} for level in bench.lv_levels]
+        lines.append("vlv lv_source 0 " + pwl(pin_points(bench, lv_levels, "lv")))
+    else:
+        lines.append(f".param lvon={int(bench.lv)}")
+        lines.append(f"vlv lv_source 0 pwl(0 0 {bench.ramp_ns}n {{vsup*lvon}})")
     lines.append(f"rlv lv_source lv {SOURCE_OHMS}")
 
     data = " ".join(f"d{bit}" for bit in range(BITS))

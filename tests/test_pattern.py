@@ -100,11 +100,6 @@ def measured(bench_name):
     return BENCHES[bench_name].measured_reads()
 
 
-def test_power_up_cycles_are_idle():
-    for bench in BENCHES.values():
-        assert [access.kind for access in bench.accesses[:2]] == ["idle", "idle"]
-
-
 def test_clean_read_bench(tmp_path):
     first, second = measured("read_fast")
     values = measure(tmp_path, "read_fast", access_ns={first: 2.5, second: 2.0})

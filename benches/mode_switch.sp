@@ -1,0 +1,17 @@
+obeline_bank lv changed while ce is low for a whole cycle, reads in both modes before and after, 50 MHz
+.include ip/column.sp
+.include ip/obeline_bank.sp
+.include benches/stimulus/mode_switch.sp
+* a supply that both modes accept (fast mode from 1.62 V, low-voltage mode up to 1.65 V)
+.param vsup={min(vdd, 1.65)}
+.save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
+.tran 10p 340n 0 200p uic
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata mode_switch.data v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
+.endc
+.end
