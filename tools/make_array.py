@@ -8,14 +8,11 @@ ROWS = 16
 COLUMNS = 16
 TAP_AFTER_ROW = 7
 
-# about 19 cell heights of 2.5 um at 0.15 fF/um, coupling included
-BITLINE_CAP = "7f"
-# about 18 cell widths of 1.9 um at 0.15 fF/um
-WORDLINE_CAP = "5f"
-
 # a data wordline sees two access gates in each of 16 cells
 GATES_PER_WORDLINE = 2 * COLUMNS
 REPLICA_GATES = 2 * 2
+# the missing gates are drawn as a few wide fingers of the same total width
+LOAD_FINGERS = 4
 
 
 def access_device(bitcell):
@@ -77,15 +74,10 @@ def main():
     edge_row("top")
 
     lines += ["", "* replica wordline loads"]
+    finger = round((GATES_PER_WORDLINE - REPLICA_GATES) * width / LOAD_FINGERS, 4)
     for wordline in ("rwla", "rwlb"):
-        for k in range(GATES_PER_WORDLINE - REPLICA_GATES):
-            lines.append(dummy_gate(f"{wordline}load{k}", wordline, width, length))
-
-    lines += ["", "* wire loads"]
-    for line in bitlines + complements + ["rbl"]:
-        lines.append(f"c{line} {line} vss {BITLINE_CAP}")
-    for line in wordlines + ["rwla", "rwlb"]:
-        lines.append(f"c{line} {line} vss {WORDLINE_CAP}")
+        for k in range(LOAD_FINGERS):
+            lines.append(dummy_gate(f"{wordline}load{k}", wordline, finger, length))
 
     lines += ["", ".ends array"]
     output.write_text("\n".join(lines) + "\n")
