@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/obeline_bank.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 # a macro run holds about 3.3 GB, so six at a time fit in 24 GB with 4 GB to spare
 JOBS ?= 6
 
-.PHONY: all generate build pattern test pytest signoff results clean
+.PHONY: all generate build layout pattern test pytest signoff results clean
 
 all: build
 
@@ -25,6 +26,10 @@ build/stimulus/.done: obeline/stimulus.py obeline/sequence.py ip/array.sp
 	$(PYTHON) -m obeline.stimulus build/stimulus
 	touch $@
 
+# the drawn core, which the analog configuration signs off
+layout:
+	$(PYTHON) tools/draw_core.py build/layout
+
 # the main job: the checkerboard pattern at one corner, printing its figures
 pattern: build
 	signoff sim $(CONFIG) pattern_fast --corner $(CORNER)
@@ -34,8 +39,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run -j $(JOBS) $(CONFIG)
+signoff: build layout
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # the README's results table from the last sign-off run, named by RUN_LABEL
 results:
