@@ -92,6 +92,11 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/), a
 The sign-off runs six simulations at a time (`make test JOBS=6`, the default), because one macro
 transient holds about 3.3 GB of memory.
 
+`make layout` draws the core (the bitcell, replica, edge and tap cells and the array) into
+build/layout/, one GDS for each. `make test` draws it before the sign-off, and
+`signoff run signoff/core.toml` checks its DRC, LVS and extraction. doc/notes/layout.rst describes
+the drawing.
+
 `make generate` types out the array netlist and the bench stimulus again after a change to their
 generators (tools/make_array.py, obeline/sequence.py); both are committed, and the sign-off checks
 that they equal freshly built copies.
@@ -107,7 +112,7 @@ that run by the label.
 | ip/ | one block a file, hand-written SPICE; ip/array.sp is generated |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration; benches/stimulus/ is generated |
 | obeline/ | measurements run after the decks (butterflies, write margin, pattern checker) and the stimulus writer |
-| tools/ | the array generator and the results table writer |
+| tools/ | the array generator, the core's drawing and picture scripts, and the results table writer |
 | tests/ | pytest tests of the measurements; tests/cases holds their inputs |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and notes on design failures |
+| signoff/ | sign-off configurations (the macro's and the drawn core's), the locked limits and the list of open items |
+| doc/ | design review, notes on design failures and on the core's layout, pictures of the layout |
