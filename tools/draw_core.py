@@ -29,6 +29,10 @@ LOAD_FINGERS = 4
 LOAD_WIDTH = 3850
 MARGIN = 4850
 
+# length of each replica wordline's run along an edge row, from its feed in the load margin; set so
+# that the extraction gives rwla and rwlb the 31.2 fF of wiring that a data wordline has
+REPLICA_WIRE = {"rwla": 109500, "rwlb": 99500}
+
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
@@ -261,14 +265,19 @@ def draw_array(layout, cells):
         label(top, "met3", f"wl{r}", -MARGIN + 165, y)
 
     # replica wordlines: rwla on rows 0 and 1, rwlb on rows 2 and 3, the others on the ground rail
-    feeds = {"rwla": (0, 1), "rwlb": (2, 3)}
-    for name, rows in feeds.items():
+    # each also runs along the free wordline track of an edge row, so that it carries a data wordline's wire load
+    feeds = {"rwla": ((0, 1), "bot"), "rwlb": ((2, 3), "top")}
+    for name, (rows, edge_row) in feeds.items():
         centre = (wordline_y[rows[0]] + wordline_y[rows[1]]) // 2
         x = draw_load(top, centre, name)
-        box(top, "met1", x - 160, wordline_y[rows[0]] - 160, x + 160, wordline_y[rows[1]] + 160)
+        track = y_of[edge_row] + HEIGHT // 2
+        ends = [wordline_y[r] for r in rows] + [track]
+        box(top, "met1", x - 160, min(ends) - 160, x + 160, max(ends) + 160)
         for r in rows:
             cut(top, "via", x, wordline_y[r])
             box(top, "met2", -MARGIN, wordline_y[r] - 160, x_of["rep"] + 400, wordline_y[r] + 160)
+        cut(top, "via", x, track)
+        box(top, "met2", x - 160, track - 160, x + REPLICA_WIRE[name], track + 160)
         label(top, "met2", name, -MARGIN + 100, wordline_y[rows[0]])
     for r in range(4, ROWS):
         rail = HEIGHT if not mirrored[r] else 0

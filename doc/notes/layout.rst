@@ -78,7 +78,10 @@ left edge and run over the left edge column to the replica cells of rows 0 and 1
 3 (rwlb). The replica cells of rows 4 to 15 have their wordline strapped to a ground rail. The
 load margin holds the dummy gates that give each replica wordline the gate load of a data
 wordline. The 28 access gates that the replica wordline lacks are drawn as four fingers of 3.85 um
-by 0.15 um, the same total width, and tools/make_array.py writes them so in the netlist.
+by 0.15 um, the same total width, and tools/make_array.py writes them so in the netlist. For the
+wire load, a met1 riser in the load margin takes rwla to the free wordline track of the lower edge
+row and rwlb to that of the upper edge row, and each runs along its track far enough (109.5 um
+and 99.5 um from the riser) to give it a data wordline's wiring.
 
 ============================ ======= =========================================
 Port                         Layer   Label
@@ -109,15 +112,11 @@ With its wiring extracted, the array no longer carries the estimated wire loads 
 ============== ============= ==================================================
 Net            Wiring (fF)   Note
 ============== ============= ==================================================
-wl0, wl15      31.1          1.7 fF a cell, most of it to the ground rails
-bl0, bl15      5.8           19 cells and the tap row
+wl0, wl15      31.2          1.7 fF a cell, most of it to the ground rails
+bl0, bl15      5.8 to 6.0    18 cells and the tap row
 rbl            5.9           the same structure as a data bitline
-rwla, rwlb     8.4           met2 over one column and the load margin
+rwla, rwlb     31.2          with its run along an edge row
 ============== ============= ==================================================
-
-The replica wordlines carry about a quarter of a data wordline's wire capacitance, so they rise
-faster than the wordline of the farthest cell. This is to be weighed with the replica wordline
-drivers of the control block.
 
 Figures
 -------
@@ -130,15 +129,15 @@ bitcell.area_um2                          12.607 um²            ``signoff run s
 array.area_um2 (row array_area)           2917.8 um²            the same run, lvs and spec
 read noise margin (row cell_rnm)          344.1, 348.2 and      the same run, spec, at tt, ss and ff,
                                           329.7 mV              1.45 V and -40 C, nominal
-bitcell.wiring_fF, array.wiring_fF        4.02 fF, 1112 fF      the same run, pex
+bitcell.wiring_fF, array.wiring_fF        4.02 fF, 1155 fF      the same run, pex
 net wiring in the table above             as above              ``signoff extract signoff/core.toml
                                                                 array``
 ========================================= ===================== =======================================
 
 The sign-off's area figure is the bounding box of each drawing, so for a lone cell it holds the
 shapes that the next row or column shares (6.12 um by 2.06 um). The pitch area is the one that
-counts in the array. The sign-off run takes about 17 s, of which DRC takes 7 s, LVS 10 s and
-extraction 10 s, on two cores.
+counts in the array. The sign-off run takes about 15 s on two cores, of which DRC takes 6 s, LVS 7 s
+and extraction 7 s.
 
 The pictures are drawn from the GDS by tools/plot_layout.py.
 
@@ -146,4 +145,4 @@ Fault
 -----
 
 The core's planted fault drops the mcon of the bitline contact from the drawing script. LVS finds
-every access device cut from its bitline and fails, in the array and in each leaf cell.
+the access devices cut from their bitlines and fails.
