@@ -11,7 +11,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "nwell": (64, 5), "substrate": (64, 59)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # cell pitch in nm; rows are mirrored, so every shape that crosses y = 0 or y = HEIGHT is shared
 WIDTH = 5620
@@ -169,8 +169,8 @@ def draw_tap(layout):
     for x in (0, CENTRE, WIDTH):
         if x != CENTRE:
             box(cell, "psdm", x - 250, 0, x + 250, TAP_HEIGHT)
-        reach = 205 if x == CENTRE else 125
-        box(cell, "tap", x - reach, 0, x + reach, TAP_HEIGHT)
+        half = 205 if x == CENTRE else 125
+        box(cell, "tap", x - half, 0, x + half, TAP_HEIGHT)
         cut(cell, "licon", x, middle)
         box(cell, "li", x - 85, 0, x + 85, TAP_HEIGHT)
     for x in (0, CENTRE):
@@ -217,7 +217,6 @@ def place(top, cell, x, y, mirrored):
     """A cell whose lower edge lies at y; a mirrored one is flipped about its own middle."""
     trans = db.Trans(db.Trans.M0, x, y + cell_height(cell)) if mirrored else db.Trans(x, y)
     top.insert(db.CellInstArray(cell.cell_index(), trans))
-    return trans
 
 
 def cell_height(cell):
