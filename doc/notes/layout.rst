@@ -50,8 +50,10 @@ shared by the two rows that meet there. Columns are placed side by side without 
 Each cell carries its own well ties, because the sign-off checks every listed cell alone under
 Magic's latch-up and well rules. A p tap strip runs along each column edge and joins the two ground
 rails of the cell through local interconnect. An n tap on each row edge, between the pull-ups, is
-contacted to the supply line. No transistor of the array lies more than 4.17 um from a tap of its
-own well, against 15 um.
+contacted to the supply line. The tap pitch is therefore the cell pitch, a p tap strip every
+5.62 um across the array and an n tap in every column on every row edge, 1.34 um apart, besides the
+taps of the tap row. No transistor of the array lies more than 4.17 um from a tap of its own well,
+against 15 um.
 
 The replica cell is the bitcell with one mcon from qb to the supply line and a met1 strap from the
 second bitline to the supply line. Its wordline stops 0.24 um short of both cell edges. The edge
