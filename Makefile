@@ -22,7 +22,7 @@ build/ip/array.sp: tools/make_array.py ip/bitcell.sp
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/make_array.py $@
 
-build/stimulus/.done: obeline/stimulus.py obeline/sequence.py ip/array.sp
+build/stimulus/.done: obeline/stimulus.py obeline/sequence.py
 	$(PYTHON) -m obeline.stimulus build/stimulus
 	touch $@
 

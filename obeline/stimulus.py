@@ -17,22 +17,14 @@ LOAD = "10f"
 # in the set direction as the supply rises.
 BIAS = "0.15"
 
-# storage element node pairs, the first high for a stored 1
-CELL_NODES = ("xbank.xarr.xr{row}c{column}.q", "xbank.xarr.xr{row}c{column}.qb")
+# storage element node pairs, the first high for a stored 1; the array is simulated from its
+# extraction, whose nets are flat (xr0c0/q becomes xr0c0_q)
+CELL_NODES = ("xbank.xarr.xr{row}c{column}_q", "xbank.xarr.xr{row}c{column}_qb")
 OUTPUT_LATCH_NODES = ("xbank.xcol{column}.xlatch.set", "xbank.xcol{column}.xlatch.hold")
 REGISTERS = ([f"xbank.xrp{line}" for line in range(8)] + ["xbank.xrce", "xbank.xrwe"]
              + [f"xbank.xrd{bit}" for bit in range(BITS)] + ["xbank.xctl.xdummy"])
 PHASE_LATCH = ("xbank.xctl.xph.m", "xbank.xctl.phb")
 CLOCK_GATE_LATCH = ("xbank.xcg.m", "xbank.xcg.mb")
-ARRAY = Path(__file__).resolve().parent.parent / "ip" / "array.sp"
-
-
-def edge_cells():
-    names = [line.split()[0] for line in ARRAY.read_text().splitlines()
-             if line.startswith("x") and line.split()[-1] == "edge_cell"]
-    if not names:
-        raise SystemExit(f"{ARRAY}: no edge cells")
-    return names
 
 
 def edge_time(bench, index):
@@ -97,9 +89,6 @@ def start_state(bench):
     for column in range(BITS):
         pair = [name.format(column=column) for name in OUTPUT_LATCH_NODES]
         lines.append(biased(pair, (bench.start_q >> column) & 1))
-
-    # edge cells hold 0 so that none sits at its metastable point
-    lines += [biased((f"xbank.xarr.{name}.q", f"xbank.xarr.{name}.qb"), 0) for name in edge_cells()]
 
     # register slaves cleared, the phase latch and the write clock gate's latch low
     lines += [biased((f"{register}.s", f"{register}.sb"), 0) for register in REGISTERS]

@@ -47,5 +47,5 @@ def test_power_up_bench_sets_no_start_state():
 def test_biased_benches_set_both_nodes_of_every_cell():
     text = stimulus.render(BENCHES["pattern_fast"])
     for row, column in ((0, 0), (15, 15)):
-        assert re.search(rf"v\(xbank\.xarr\.xr{row}c{column}\.q\)=", text)
-        assert re.search(rf"v\(xbank\.xarr\.xr{row}c{column}\.qb\)=", text)
+        assert re.search(rf"v\(xbank\.xarr\.xr{row}c{column}_q\)=", text)
+        assert re.search(rf"v\(xbank\.xarr\.xr{row}c{column}_qb\)=", text)

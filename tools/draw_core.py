@@ -151,10 +151,12 @@ def draw_replica(layout):
 
 
 def draw_edge(layout):
-    """Both access gates are tied to the ground pad above or below them, and no wordline crosses the cell."""
+    """Both access gates are tied to the ground pad above or below them, qb is tied to vdd as in the replica,
+    and no wordline crosses the cell."""
     cell = layout.create_cell("edge_cell")
     draw_devices(cell)
     both(cell, "met1", 400, 510, 720, HEIGHT + 160)
+    cut(cell, "mcon", CENTRE, HEIGHT - 430)
     label(cell, "met1", "bl", 1120, HEIGHT // 2)
     label(cell, "met1", "blb", WIDTH - 1120, HEIGHT // 2)
     return cell
