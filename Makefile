@@ -31,7 +31,7 @@ layout:
 	$(PYTHON) tools/draw_core.py build/layout
 
 # the main job: the checkerboard pattern at one corner, printing its figures
-pattern: build
+pattern: build layout
 	signoff sim $(CONFIG) pattern_fast --corner $(CORNER)
 
 test: pytest signoff

@@ -79,6 +79,18 @@ Figures from the sign-off run of .ci/run on a clean clone of commit 307a681, whi
 
 <!-- end of results -->
 
+## Core layout
+
+The bitcell, the replica, edge and tap cells and the array are drawn by tools/draw_core.py under logic
+design rules. The cell pitch is 5.62 um by 1.34 um (7.53 um2), and the array with its replica
+column, edge ring, tap row and replica wordline loads measures 111.88 um by 26.08 um (2917.8 um2,
+array.area_um2 of `signoff run signoff/core.toml`). Every macro bench simulates the array from its
+extraction (capacitance only).
+
+![bitcell](doc/img/bitcell.png)
+
+![array](doc/img/array.png)
+
 ## Use
 
 The sign-off tool `signoff` must be installed; the project's sign-off is its verdict, and only
@@ -101,6 +113,11 @@ transient holds about 3.3 GB of memory.
 build/layout/, one GDS for each. `make test` draws it before the sign-off, and
 `signoff run signoff/core.toml` checks its DRC, LVS and extraction. doc/notes/layout.rst describes
 the drawing.
+
+`make crossings` runs each block's shortest bench at corners outside the locked set (slow and hot,
+fast and cold, fast at the low-voltage supply, and the passives against the transistors), two runs
+at a time, from tools/crossings/crossings.toml. It is not part of CI; doc/notes/crossings.rst
+records its results.
 
 `make generate` types out the array netlist and the bench stimulus again after a change to their
 generators (tools/make_array.py, obeline/sequence.py); both are committed, and the sign-off checks
