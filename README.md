@@ -95,8 +95,8 @@ extraction (capacitance only).
 
 The sign-off tool `signoff` must be installed; the project's sign-off is its verdict, and only
 `SIGNOFF PASS` on the last line is signed off (`SIGNOFF OPEN` means that every failing item is on
-the list in signoff/pending). ngspice, Python 3 with numpy, scipy and pytest, and the SKY130 kit under
-$PDK_ROOT are needed too.
+the list in signoff/pending). ngspice, Magic, Netgen, Python 3 with numpy, scipy, pytest and
+klayout, and the SKY130 kit under $PDK_ROOT are needed too.
 
 Run the checkerboard pattern at the typical corner and print its figures:
 
