@@ -48,15 +48,8 @@ results:
 	$(PYTHON) tools/results_table.py build/signoff/obeline_bank/spec/values.csv "$(RUN_LABEL)"
 
 # each block's shortest bench at the corners outside the locked set, two runs at a time; not in CI
-CROSSINGS := tools/crossings/crossings.toml
-CROSSING_CORNERS := ss_hot ff_cold ff_low ss_rc_low ff_rc_high
-CROSSING_BENCHES := rnm hold write_margin sa_offset read_fast read_lv
-
-crossings: build
-	mkdir -p build/crossings
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	  xargs -P 2 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
-	grep -h ': ' build/crossings/*.log
+crossings: build layout
+	tools/crossings/run.sh
 
 clean:
 	rm -rf build
