@@ -60,40 +60,42 @@ xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
 xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
 xx3 xa xb toggled vdd vss ctl_nand2 $ minimum nand
 xgo1 toggled ce_r ngo vdd vss ctl_nand2 wn=1.68 wp=1.68 $ drives the go fan-out
-xgo2 ngo go vdd vss ctl_inv wn=1 wp=2 $ go to five gates
+xgo2 ngo go vdd vss ctl_inv wn=2 wp=4 $ go to five gates and the two replica wordline gates
 
 * replica detector and the fired latch
-xdet rbl det vdd vss ctl_inv wn=0.84 wp=0.84 $ single-gate detector, trips a little below mid-supply
-xf1 ngo firedb fired vdd vss ctl_nor2 $ reset by the end of go
-xf2 det fired firedb vdd vss ctl_nor2 $ set by the detector
+xdet rbl det vdd vss ctl_inv wn=0.6 wp=3 $ single-gate detector, strong pull-up trips it early on the falling rbl
+xf1 ngo firedb fired vdd vss ctl_nor2 wn=0.42 wp=3.36 $ reset by the end of go, strong pull-up because fired ends the wordline
+xf2 det fired firedb vdd vss ctl_nor2 wn=1.26 wp=1.68 $ set by the detector, pulls down two replica wordline gates
 
-* low-voltage stretch: fired_s trails fired by the delay chain while lv is high; the chain idles in fast mode
+* low-voltage stretch
+* swn is high in fast mode, and in low-voltage mode once the chain has passed fired on
 xsd1 fired lv sd1 vdd vss ctl_nand2 $ enters the chain only while lv is high, so fast mode leaves it still
 xsd2 sd1 sd2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xsd3 sd2 sd3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xsd4 sd3 sd4 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xsd5 sd4 sdn vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, odd count gives the complement
+xsd3 sd2 sdn vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, even count keeps the polarity of sd1
 xsw lv sdn swn vdd vss ctl_nand2 $ high unless lv is set and the delay has not run out
-xfs1 fired swn nfs vdd vss ctl_nand2 $ minimum nand
-xfs2 nfs fs vdd vss ctl_inv wn=0.84 wp=1.68 $ fired_s to three gates and the extension
 
 * write extension after fired_s; the chain idles on reads, where rdstop ends the wordline
-xwx1 fs we_r wx1 vdd vss ctl_nand2 $ enters the chain only on a write, so reads leave it still
+xwx1 fired swn we_r wx1 vdd vss ctl_nand3 $ enters the chain only on a write, so reads leave it still
 xwx2 wx1 wx2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx3 wx2 wx3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xwx4 wx3 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xwx5 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
+xwx4 wx3 wx4 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx5 wx4 wx5 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx6 wx5 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ two stages more, as the replica now fires earlier in the write
+xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 
-* wordline enable, stopped by fired_s on a read and by the extension on a write
+* wordline enable, stopped from the fired latch on a read and by the extension on a write
+* in low-voltage mode a read keeps its wordline through the stretch, so the differential still grows
 xwe1 we_r nwe vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
-xwl1 fs nwe rdstop vdd vss ctl_nand2 $ low once a read has fired
-xwl2 go rdstop extn wlenb vdd vss ctl_nand3 $ minimum nand3
+xwl1 fired swn nwe rdstop vdd vss ctl_nand3 $ low once a read has fired
+xwl2 go rdstop extn wlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ strong pull-up, its rise ends the wordline
 xwl3 wlenb wlen vdd vss ctl_inv wn=2 wp=4 $ 18 nand3 inputs and the wire
 
-* replica wordlines through the row decoder's own gate, stopped by the raw detector
+* replica wordlines through the row decoder's own gate, stopped by the fired latch
+* They start from go, two gates ahead of wlen, because that lead covers the detector and the sae
+* driver. Started from wlen, sae came 0.29 ns after the wordline and the far bitline had fallen 90%.
 xlv1 lv nlv vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
-xrwa vdd firedb wlen rwla vdd vss wordline_gate
-xrwb nlv firedb wlen rwlb vdd vss wordline_gate
+xrwa vdd firedb go rwla vdd vss wordline_gate
+xrwb nlv firedb go rwlb vdd vss wordline_gate
 
 * restore latch, set by completion on a read and by the extension on a write
 xrs1 ext we_r wdone vdd vss ctl_nand2 $ low once a write is long enough
@@ -102,13 +104,14 @@ xrs3 wdone ndone rset vdd vss ctl_nand2 $ restore request
 xrs4 ngo restoreb restore vdd vss ctl_nor2 $ reset by the end of go
 xrs5 rset restore restoreb vdd vss ctl_nor2 $ set by the request
 
-* sense enable
-xsa1 go fs nwe sa12 vdd vss ctl_nand3 $ read fired
-xsa2 sa12 sa12n vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
-xsa3 sa12n restoreb saen vdd vss ctl_nand2 $ held until restore
-xsa4 saen sab1 vdd vss ctl_inv wn=1 wp=2 $ taper 1
-xsa5 sab1 sab2 vdd vss ctl_inv wn=3 wp=6 $ taper 3
-xsa6 sab2 sae vdd vss ctl_inv wn=8 wp=16 $ 16 feet and 48 gate inputs, about 100 fF
+* read condition, settled long before the detector trips and dropped by restore
+xrc1 go nwe restoreb nread vdd vss ctl_nand3 $ minimum nand3
+xrc2 nread read vdd vss ctl_inv wn=0.84 wp=1.68 $ one large nand input
+
+* sense enable, from the detector through one gate and the driver
+* det sits next to the output because it arrives last in fast mode
+xsa1 det read swn saen vdd vss ctl_nand3 wn=4 wp=3 $ drives the sae driver at a fan-out of about 4
+xsa2 saen sae vdd vss ctl_inv wn=8 wp=16 $ 16 feet and 48 gate inputs, about 100 fF
 
 * write enable
 xwn1 go we_r restoreb wenn vdd vss ctl_nand3 $ minimum nand3
@@ -131,15 +134,24 @@ xen2 restore rblup ndone_cycle vdd vss ctl_nand2 $ low at the end of an access
 xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
 xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 
-* replica bitline periphery, as on a data bitline with the unused devices held off
-xrpc rbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a data bitline's precharge pull-up
-xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalizer drain, held off
-xrwd rbl vss rwd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ write driver drain, held off
-xrwd2 rwd vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ rest of the dummy stack
-xris rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ isolation drain, held off
+* replica bitline periphery, the devices of a data bitline at their own sizes
+xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the precharge pull-up, released two gates early because rwla starts from go
+xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizer drain, held off
+xrwd rbl vss rwd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ write driver drain, held off
+xrwd2 rwd vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rest of the write driver stack
+
+* the isolation device is held on, so rbl carries a sense node as a bitline does during a read
+xris rsense vss rbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ isolation device, always on
+xrln rsense vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch nfet drain, held off
+xrlp rsense vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch pfet drain, held off
+xrlgn vss rsense vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate of the opposite latch nfet
+xrlgp vdd rsense vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of the opposite latch pfet
+xrzn vss rsense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of the sense output inverter
+xrzp vdd rsense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate of the sense output inverter
 
 * internal wires
 cgo go vss 3f
-cfs fs vss 2f
+cfired fired vss 2f
+cread read vss 2f
 crestore restore vss 2f
 .ends control
