@@ -63,7 +63,7 @@ xgo1 toggled ce_r ngo vdd vss ctl_nand2 wn=1.68 wp=1.68 $ drives the go fan-out
 xgo2 ngo go vdd vss ctl_inv wn=2 wp=4 $ go to five gates and the two replica wordline gates
 
 * replica detector and the fired latch
-xdet rbl det vdd vss ctl_inv wn=0.6 wp=3 $ single-gate detector, strong pull-up trips it early on the falling rbl
+xdet rbl det vdd vss ctl_inv wn=0.5 wp=2.5 $ single-gate detector, strong pull-up trips it early on the falling rbl
 xf1 ngo firedb fired vdd vss ctl_nor2 wn=0.42 wp=3.36 $ reset by the end of go, strong pull-up because fired ends the wordline
 xf2 det fired firedb vdd vss ctl_nor2 wn=1.26 wp=1.68 $ set by the detector, pulls down two replica wordline gates
 

@@ -1,0 +1,78 @@
+Sense enable not timed by the replica
+=====================================
+
+Design
+------
+
+Four replica cells (rwla and rwlb, two each) discharge rbl in fast mode and two (rwla alone) in
+low-voltage mode. A single-gate detector on rbl sets the fired latch, which ends the replica
+wordlines and, on a read, the data wordline. Sense enable must follow the detector closely, so that
+the far cell's differential at sae is set by the cell current and not by gate delay. The design
+target at tt is about 20% of VDD in fast mode.
+
+Failure
+-------
+
+In pattern_fast at tt (schematic, ``signoff sim signoff/obeline_bank.toml pattern_fast --corner
+tt``, the tree before this change) dv_far_pct was 98.10% with a 2.208 ns access. sae rose 0.72 ns
+after the wordline, while the far bitline had fallen the whole 1.8 V within 0.35 ns of it.
+
+Cause
+-----
+
+rbl crossed the detector within about 30 ps of rwla, and eleven gates then lay between the detector
+and sae (the fired latch, the fired_s gates, a nand3, an inverter, the restore nand2 and three taper
+stages into about 106 fF). sae followed gate delay, and a weak far cell was protected only by that
+delay. rbl also lacked the sense node that a data bitline carries behind its open isolation device,
+and its precharge and write driver dummies were narrower than the devices on a data bitline.
+
+Fix
+---
+
+The detector (0.6/3 um, so it trips high on the falling rbl) drives one nand3 with the read
+condition (go, not we_r and not restore, formed well before the detector trips) and the low-voltage
+stretch output swn, and that nand3 drives the 8/16 um sae driver. sae is still held until restore,
+which completion sets. The data wordline of a read is ended from the fired latch, and in low-voltage
+mode only once the stretch has run out, so the stretch still adds differential. rbl now carries the
+precharge pull-up (1.2 um), equalizer drain (0.84 um), write driver stack (2.0 um) and isolation
+device (0.84 um) of a data bitline. The isolation device is held on, and the sense node behind it
+carries the drains and gates of a sense latch and the gate of a sense output inverter.
+
+With the replica wordlines started from wlen, as the data wordline is, this path was still too slow
+for the bitline. In a copy of read_fast that saves the control's inner nodes (tt, word 14 read after
+word 15), rbl crossed the detector's trip point 69 ps after the wordline and sae came 0.29 ns after
+it, when the bitline had fallen 90% of the supply. The far bitline falls 20% of the supply in about
+80 ps at tt, which is less than the two gates of the shortest path from the detector to sae.
+
+The replica wordline gates are therefore enabled by go, two gates ahead of wlen, and the replica's
+precharge pull-up is released from the first stage of the precharge taper so that it is off before
+rwla rises. The lead covers the detector and the sae driver, and it is made of the same kind of gates,
+so it follows them across corners. In the same copy of read_fast the differential at sae was then
+40.3% at tt, 44.2% at ss (-40 C, 1.62 V) and 44.0% at sf (125 C, 1.62 V). A stronger detector
+(0.42/2 um to 0.6/3 um) and a stronger fired latch and wordline enable gate moved it to 32.3% at tt
+and 25.3% at fs.
+
+The write extension gained two long-channel stages, because the replica now fires about 0.3 ns
+earlier in a write, and the low-voltage stretch was cut from four long-channel stages to two.
+
+Result
+------
+
+``signoff sim signoff/obeline_bank.toml BENCH --corner CORNER`` on the schematic, one thread:
+
+==============  ======  ========  ===========  =========  ========  ========
+Bench           Corner  errors    t_access_ns  dv_far     idd_ua    CPU time
+==============  ======  ========  ===========  =========  ========  ========
+pattern_fast    tt      0         1.618        26.70%     402.5     265 s
+pattern_lv      tt      0         3.056        99.90%               291 s
+==============  ======  ========  ===========  =========  ========  ========
+
+stretch at tt gave 0.105 ns from wordline to sae in fast mode and 0.765 ns in low-voltage mode, a
+ratio of 7.26 (111 s).
+
+The bitline still falls the whole supply on a read. The wordline falls about 0.3 ns after sae at tt,
+through the fired latch, the wordline enable and the row gate, while the cell discharges the far
+bitline in about 0.25 ns. The read swing therefore changes little, and idd_ua rose from 396.06 to
+402.5 uA with the heavier rbl and the longer write extension. In low-voltage mode the stretch must
+hold the wordline-to-sae time at 1.6 times that of fast mode, so sae comes after the bitline has
+fallen and dv_far_pct stays near 100%. The design target of 35% for low-voltage mode is not met.
