@@ -74,13 +74,13 @@ xsd2 sd1 sd2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per 
 xsd3 sd2 sdn vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, even count keeps the polarity of sd1
 xsw lv sdn swn vdd vss ctl_nand2 $ high unless lv is set and the delay has not run out
 
-* write extension after fired_s; the chain idles on reads, where rdstop ends the wordline
+* write extension after the replica has fired; the chain idles on reads, where rdstop ends the wordline
 xwx1 fired swn we_r wx1 vdd vss ctl_nand3 $ enters the chain only on a write, so reads leave it still
 xwx2 wx1 wx2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx3 wx2 wx3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx4 wx3 wx4 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx5 wx4 wx5 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xwx6 wx5 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ two stages more, as the replica now fires earlier in the write
+xwx6 wx5 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 
 * wordline enable, stopped from the fired latch on a read and by the extension on a write
@@ -91,8 +91,7 @@ xwl2 go rdstop extn wlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ strong pull-up, its
 xwl3 wlenb wlen vdd vss ctl_inv wn=2 wp=4 $ 18 nand3 inputs and the wire
 
 * replica wordlines through the row decoder's own gate, stopped by the fired latch
-* They start from go, two gates ahead of wlen, because that lead covers the detector and the sae
-* driver. Started from wlen, sae came 0.29 ns after the wordline and the far bitline had fallen 90%.
+* they start from go, two gates ahead of wlen, so that the lead covers the detector and the sae driver
 xlv1 lv nlv vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 xrwa vdd firedb go rwla vdd vss wordline_gate
 xrwb nlv firedb go rwlb vdd vss wordline_gate
@@ -135,7 +134,7 @@ xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
 xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 
 * replica bitline periphery, the devices of a data bitline at their own sizes
-xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the precharge pull-up, released two gates early because rwla starts from go
+xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the precharge pull-up, released from the first taper stage so it is off before rwla rises
 xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizer drain, held off
 xrwd rbl vss rwd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ write driver drain, held off
 xrwd2 rwd vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rest of the write driver stack

@@ -29,7 +29,7 @@ and its precharge and write driver dummies were narrower than the devices on a d
 Fix
 ---
 
-The detector (0.6/3 um, so it trips high on the falling rbl) drives one nand3 with the read
+The detector (0.5/2.5 um, so that it trips high on the falling rbl) drives one nand3 with the read
 condition (go, not we_r and not restore, formed well before the detector trips) and the low-voltage
 stretch output swn, and that nand3 drives the 8/16 um sae driver. sae is still held until restore,
 which completion sets. The data wordline of a read is ended from the fired latch, and in low-voltage
@@ -48,31 +48,47 @@ The replica wordline gates are therefore enabled by go, two gates ahead of wlen,
 precharge pull-up is released from the first stage of the precharge taper so that it is off before
 rwla rises. The lead covers the detector and the sae driver, and it is made of the same kind of gates,
 so it follows them across corners. In the same copy of read_fast the differential at sae was then
-40.3% at tt, 44.2% at ss (-40 C, 1.62 V) and 44.0% at sf (125 C, 1.62 V). A stronger detector
-(0.42/2 um to 0.6/3 um) and a stronger fired latch and wordline enable gate moved it to 32.3% at tt
-and 25.3% at fs.
+40.3% at tt, 44.2% at ss (-40 C, 1.62 V) and 44.0% at sf (125 C, 1.62 V) with a 0.42/2 um detector.
+A 0.6/3 um detector and a stronger fired latch and wordline enable gate moved it to 32.3% at tt and
+25.3% at fs, and pattern_fast at tt to 26.70%. Under mismatch that left the far cell at 11.70% (ss)
+and 11.19% (sf), below the 12% design target (see the far column bench's note), so the detector was
+set between the two.
 
-The write extension gained two long-channel stages, because the replica now fires about 0.3 ns
-earlier in a write, and the low-voltage stretch was cut from four long-channel stages to two.
+The write extension gained two long-channel stages, because the replica fires about 0.3 ns earlier
+in a write, and the low-voltage stretch was cut from four long-channel stages to two. In low-voltage
+mode at sf, 125 C, 1.45 V (a copy of read_lv saving the cell nodes) the written cells of word 15
+crossed mid-supply 0.09 to 0.17 ns after the wordline rose, and the wordline stayed up for 3.0 ns.
 
 Result
 ------
 
-``signoff sim signoff/obeline_bank.toml BENCH --corner CORNER`` on the schematic, one thread:
+Every figure below is from ``signoff sim signoff/obeline_bank.toml BENCH --corner CORNER`` on the
+schematic of the final control block, with the CPU time of that run on one core.
 
-==============  ======  ========  ===========  =========  ========  ========
-Bench           Corner  errors    t_access_ns  dv_far     idd_ua    CPU time
-==============  ======  ========  ===========  =========  ========  ========
-pattern_fast    tt      0         1.618        26.70%     402.5     265 s
-pattern_lv      tt      0         3.056        99.90%               291 s
-==============  ======  ========  ===========  =========  ========  ========
+==============  ======  ======  ===========  ============  ========  ========
+Bench           Corner  errors  t_access_ns  dv_far_pct    idd_ua    CPU time
+==============  ======  ======  ===========  ============  ========  ========
+pattern_fast    tt      0       1.633        29.42         401.7     281 s
+pattern_fast    ss      0       2.361        30.78         344.5     303 s
+pattern_fast    sf      0       1.913        24.39         367.5     298 s
+pattern_fast    ff      0       1.222        31.15         560.0     305 s
+pattern_fast    fs      0       1.944        24.77         352.9     289 s
+pattern_lv      tt      0       3.079        99.83                   345 s
+pattern_lv      ss      0       4.896        100.62                  318 s
+pattern_lv      sf      0       3.376        96.52                   310 s
+pattern_lv      ff      0       2.242        95.97                   317 s
+==============  ======  ======  ===========  ============  ========  ========
 
-stretch at tt gave 0.105 ns from wordline to sae in fast mode and 0.765 ns in low-voltage mode, a
-ratio of 7.26 (111 s).
+write_q_moves and sae_overruns were 0 in every pattern run. read_fast at ss and 1.62 V gave 2.388 ns
+(-40 C) and 2.326 ns (125 C), with sae 0.144 ns after the wordline against 0.85 ns before, and
+dv_far_pct 30.12% and 25.60% (200 s for both). read_lv at ss and 1.45 V gave 4.871 ns and 4.120 ns
+(204 s). stretch at tt gave 0.109 ns from wordline to sae in fast mode and 0.773 ns in low-voltage
+mode, a ratio of 7.07 (102 s).
 
 The bitline still falls the whole supply on a read. The wordline falls about 0.3 ns after sae at tt,
 through the fired latch, the wordline enable and the row gate, while the cell discharges the far
-bitline in about 0.25 ns. The read swing therefore changes little, and idd_ua rose from 396.06 to
-402.5 uA with the heavier rbl and the longer write extension. In low-voltage mode the stretch must
-hold the wordline-to-sae time at 1.6 times that of fast mode, so sae comes after the bitline has
-fallen and dv_far_pct stays near 100%. The design target of 35% for low-voltage mode is not met.
+bitline in about 0.25 ns. The read swing therefore changes little, and idd_ua went from 396.06 to
+401.7 uA with the heavier rbl and its sense node, the larger go driver and the longer write
+extension. In low-voltage mode the stretch must hold the wordline-to-sae time at 1.6 times that of
+fast mode, so sae comes after the bitline has fallen and dv_far_pct stays near 100%. The design
+target of 35% for low-voltage mode is not met.
