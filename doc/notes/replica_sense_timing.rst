@@ -77,13 +77,28 @@ pattern_lv      tt      0       3.079        99.83                   345 s
 pattern_lv      ss      0       4.896        100.62                  318 s
 pattern_lv      sf      0       3.376        96.52                   310 s
 pattern_lv      ff      0       2.242        95.97                   317 s
+pattern_lv      fs      0       3.897        100.54                  351 s
 ==============  ======  ======  ===========  ============  ========  ========
 
-write_q_moves and sae_overruns were 0 in every pattern run. read_fast at ss and 1.62 V gave 2.388 ns
-(-40 C) and 2.326 ns (125 C), with sae 0.144 ns after the wordline against 0.85 ns before, and
-dv_far_pct 30.12% and 25.60% (200 s for both). read_lv at ss and 1.45 V gave 4.871 ns and 4.120 ns
-(204 s). stretch at tt gave 0.109 ns from wordline to sae in fast mode and 0.773 ns in low-voltage
-mode, a ratio of 7.07 (102 s).
+write_q_moves and sae_overruns were 0 in every pattern run. read_fast runs at 1.62 V and read_lv at
+1.45 V, each at -40 C and 125 C:
+
+======  ============  ============  ==========  ============  ============  ==========
+Corner  read_fast     read_fast     read_fast   read_lv       read_lv       read_lv
+        -40 C         125 C         CPU time    -40 C         125 C         CPU time
+======  ============  ============  ==========  ============  ============  ==========
+tt      1.911 ns      1.935 ns      220 s       3.892 ns      3.340 ns      263 s
+ss      2.388 ns      2.326 ns      200 s       4.871 ns      4.120 ns      204 s
+sf      1.986 ns      1.930 ns      187 s       4.308 ns      3.356 ns      200 s
+ff      1.574 ns      1.607 ns      236 s       3.137 ns      2.763 ns      252 s
+fs      1.914 ns      1.990 ns      195 s       3.714 ns      3.470 ns      216 s
+======  ============  ============  ==========  ============  ============  ==========
+
+Before this change read_fast at tt gave 2.619 ns (-40 C) and 2.584 ns (125 C) with sae 0.85 ns after
+the wordline. sae now rises 0.08 to 0.14 ns after the wordline in fast mode, and dv_far_pct of
+read_fast lies between 20.25% (fs, 125 C) and 48.14% (sf, -40 C). No read was wrong.
+stretch at tt gave 0.109 ns from wordline to sae in fast mode and 0.773 ns in low-voltage mode, a
+ratio of 7.07 (102 s).
 
 The bitline still falls the whole supply on a read. The wordline falls about 0.3 ns after sae at tt,
 through the fired latch, the wordline enable and the row gate, while the cell discharges the far
