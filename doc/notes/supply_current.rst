@@ -5,44 +5,97 @@ Design
 ------
 
 idd_ua is the mean supply current of pattern_fast at tt, 1.8 V and 25 C, over whole cycles of
-alternating reads and writes at 100 MHz. The specification allows 300 uA.
+alternating reads and writes at 100 MHz. The specification allows 300 uA and the plan aims at
+200 uA.
 
 Failure
 -------
 
 The first cut drew 415.05 uA (schematic, ``signoff sim signoff/obeline_bank.toml pattern_fast
---corner tt`` on the tree of the commit that gates done on the output latch).
+--corner tt`` on the tree of the commit that gates done on the output latch). After the three
+attempts below and the power-up start it drew 396.06 uA, a figure that the same command gave again
+on the tree of the commit that starts every macro bench from a power-up.
+
+Measured split
+--------------
+
+The split was measured on a scratch copy of pattern_fast under build/, with the vdd of every block
+(and of each group of devices inside the control block, the flip-flops and the column) fed from its
+own source. Each source repeats the supply ramp of the bench, so the circuit is the one that
+pattern_fast simulates and the sources add up to idd_ua (396.04 uA against 396.06 uA). A 0 V meter
+in series with each block's vdd was tried first and slowed the transient more than tenfold, so
+separate sources were used. The figures are means over the same alternating cycles as idd_ua, in
+uA, schematic, tt.
+
+=======================================================  ===========  =============
+Block or group                                           Before       After
+=======================================================  ===========  =============
+precharge (bitline restore, read and write)              80.9         72.7
+control: preb, sae and wen tapers                        62.6         52.8
+control: clock buffer, dummy register, go, phase latch   24.2         25.0
+control: detector, stretch, write extension, restore     16.2         16.2
+control: replica wordlines and replica bitline devices   18.8         18.8
+control: wlen                                            12.3         12.3
+output latches                                           40.5         34.1
+sense amplifiers                                         43.9         23.1
+isolation driver                                         (in the      11.3
+                                                         columns)
+data registers and their clock gate                      40.7         29.2
+address, ce and we registers                             33.6         31.8
+row decoder                                              7.5          7.5
+array, predecoders, write drivers, completion            14.8         15.0
+total                                                    396.0        349.9
+=======================================================  ===========  =============
+
+The After column is the design of attempt 7 below. The final design differs from it only in the
+drivers of the data registers' clock gate and draws 351.48 uA in pattern_fast.
+
+Per cycle the read costs more than the write (402 uA against 301 uA after the cuts). A read
+discharges one bitline of every column by nearly the whole supply (dv_far_pct is 97%), and the
+sense amplifiers, output latches and completion all switch on it. The bitlines alone draw 83 uA in
+read cycles and 63 uA in write cycles.
 
 Cause
 -----
 
-Nearly all of the current charges nets that swing the full supply once or twice an access. An
-estimate from the wire loads and gate counts of the netlists, at 1.8 V and 100 MHz, with reads and writes each
-on half the cycles:
+Most of the current charges nets that swing the full supply once or twice an access. The largest
+share is the bitline swing of the reads, which is set by how late the wordline falls after the
+replica fires, and the tapers in the control block that drive preb, sae and wen. Both lie outside
+the column and the registers.
 
-=====================================================  ===========  ===============
-Net                                                    Load         Current (model)
-=====================================================  ===========  ===============
-preb, every access                                     96 fF        17 uA
-clock into the registers, every cycle                  100 fF       18 uA
-sae, reads                                             106 fF       10 uA
-wen, writes                                            70 fF        6 uA
-wlen, every access                                     60 fF        11 uA
-rwla and rwlb, every access in fast mode               2 x 40 fF    14 uA
-16 written bitlines, writes                            16 x 36 fF   52 uA
-16 read bitlines, about 1.2 V swing, reads             16 x 36 fF   35 uA
-=====================================================  ===========  ===============
+Fix
+---
 
-These nets add up to about 160 uA, before the tapers that drive them, the 27 flip-flops' own clock
-inverters and the sense latches. Each is a load that the plan needs at this size, so the row cannot be
-met by trimming drivers, and a cut of a quarter needs an architectural change (a lower bitline swing
-on writes, a narrower access or fewer bits switched per access).
+The column and the registers were cut as follows.
+
+- The sense latches sit behind one isolation net for all 16 columns, driven once beside them
+  (``isolation_driver``). It is high while sae is high and, from the registered we and ce, for the
+  whole of a write, so a write never pulls the sense nodes to 0 V. The isolation devices are
+  0.64 um, down from 0.84 um.
+- The precharge pull-ups are 0.6 um and the equalizer 0.42 um (1.2 um and 0.84 um before). In
+  pattern_fast the far bitlines come back to within 20 mV of the supply at most 1.05 ns after
+  their lowest point at tt and 1.63 ns at ss, -40 C, 1.62 V, with at least 5.8 ns and 3.6 ns left
+  before the next clock edge.
+- The address and we registers, and the data registers, each take one clock pair from their own
+  clock gate, in place of two inverters in every flip-flop (``dff_bank``). The gates are enabled by
+  ce (and the data gate also by we), so the registers are clocked only when they are used.
+- The data registers drive the write driver through a minimum output inverter. The qb outputs of
+  the address and data registers were never used, so the bank flip-flop has no qb buffer.
+- done is taken from the output latch's own nodes. The done gate is 0.84 um pfet and 0.42 um nfet,
+  down from 1.26 um and 0.84 um.
+
+wlen still drives the 16 row gates. By the gate and wire loads of the netlists, gating the
+predecoded lines with wlen in place of the 18 wlen inputs would save about 5 uA of the 12.3 uA that
+the wlen stage draws, while the gated line that toggles on every access would cost about 4 uA. The
+data wordline would also come two gate delays after the replica wordlines, which take wlen
+straight.
 
 Attempts
 --------
 
-Each attempt is one ``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` run
-(schematic), except where noted. errors stayed 0 in all three.
+Each attempt is one run of pattern_fast at tt (schematic). Attempts 0 to 3 are single
+``signoff sim`` runs, attempts 4 to 7 runs of the scratch split copy, where idd_ua is the sum of the
+block sources. errors, write_q_moves and sae_overruns stayed 0 in all of them.
 
 ===  ===================================================================  =========  ==========
 No.  Change                                                               idd_ua     t_access
@@ -51,14 +104,25 @@ No.  Change                                                               idd_ua
 1    the lv delay chain entered only while lv is high, the write          406.47     2.1527 ns
      extension chain only on a write (a nand2 in front of each)
 2    the 16 data registers clocked through a clock gate that opens on     399.62     2.0989 ns
-     writes only (ip/clock_gate.sp); the array netlist typed out again,
-     which loads the replica wordlines with 0.55 um gates as in the cell
+     writes only; the array netlist typed out again, which loads the
+     replica wordlines with 0.55 um gates as in the cell
 3    the clock buffer resized for the 11 registers and the gate it now    396.01     2.2080 ns
      drives (first stage 0.42/0.84 um, second 1.5/3 um)
+4    shared isolation net closed on sae and on a write; bank clock        361.46     2.1128 ns
+     gates with ce; one clock pair per bank; small data register
+     outputs; precharge 0.6 and 0.42 um; done from the latch nodes
+5    bank clock drivers sized for each bank, address bank 1.0/2.0 um      356.50     2.1705 ns
+     with a 6 fF wire
+6    gclkn taken from the gate's nand; done gate 0.84/0.42 um;            347.75     2.1576 ns
+     isolation devices 0.64 um and their driver 5 um
+7    address bank clock drivers 2.0/4.0 um                                349.84     2.1830 ns
+8    data bank clock drivers 2.0/4.0 um (``signoff sim``)                 351.48     2.1752 ns
 ===  ===================================================================  =========  ==========
 
-Attempt 3's figures are from the whole sign-off run (``make signoff``). Its first single run had
-started the transient without an operating point (doc/notes/cpu_time.rst) and read 393.87 uA.
+Attempts 5 and 6 let the address registers switch as late as the dummy register (see the note on
+the register bank clock), which attempts 7 and 8 put right at a cost of about 2 uA each.
 
-The best figure is 396.01 uA, 32% over the limit. The row stays on the list in signoff/pending with
-that figure.
+The best figure that keeps every margin is 351.48 uA, 17% over the limit. The rest of the way needs
+a smaller read swing, that is a wordline stopped sooner after the replica fires, and tapers in the
+control block resized for their new loads (preb now drives 0.6 um pull-ups, wen no longer drives
+the sense amplifiers' isolation gates). The row stays on the list in signoff/pending.
