@@ -1,18 +1,19 @@
 * far column slice: the last data column, the replica column, the control and the row decoder
 * loads of the other 15 columns stand in as gate loads of the same total width
 
-* registers and the write clock gate, which load clkb as in the macro
-xrp0 vss clkb p0_r p0_rb vdd vss dff
-xrp1 vss clkb p1_r p1_rb vdd vss dff
-xrp2 p2 clkb p2_r p2_rb vdd vss dff
-xrp3 p3 clkb p3_r p3_rb vdd vss dff
-xrp4 vss clkb p4_r p4_rb vdd vss dff
-xrp5 vss clkb p5_r p5_rb vdd vss dff
-xrp6 vss clkb p6_r p6_rb vdd vss dff
-xrp7 p7 clkb p7_r p7_rb vdd vss dff
+* registers and clock gates, which load clkb as in the macro
 xrce ce clkb ce_r ce_rb vdd vss dff
-xrwe we clkb we_r we_rb vdd vss dff
-xcg clkb we gclk vdd vss clock_gate
+xcga clkb ce vdd aclkn aclkp vdd vss clock_gate wire=6f
+xrp0 vss aclkn aclkp p0_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp1 vss aclkn aclkp p1_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp2 p2 aclkn aclkp p2_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp3 p3 aclkn aclkp p3_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp4 vss aclkn aclkp p4_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp5 vss aclkn aclkp p5_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp6 vss aclkn aclkp p6_r vdd vss dff_bank wn=1.0 wp=2.0
+xrp7 p7 aclkn aclkp p7_r vdd vss dff_bank wn=1.0 wp=2.0
+xrwe we aclkn aclkp we_r vdd vss dff_bank wn=1.0 wp=2.0
+xcg clkb ce we dclkn dclkp vdd vss clock_gate
 
 * control, decoder and completion
 xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss control
@@ -38,7 +39,8 @@ xr13 bl blb wl13 vdd vss bitcell
 xr14 bl blb wl14 vdd vss bitcell
 xr15 bl blb wl15 vdd vss bitcell
 xtop bl blb vdd vss edge_cell
-xcol bl blb vss preb wen sae q done_col vdd vss column
+xiso sae we_r ce_r isolate vdd vss isolation_driver
+xcol bl blb vss preb wen isolate sae q done_col vdd vss column
 
 * replica column
 xrepbot rbl vdd vdd vss edge_cell
@@ -67,11 +69,11 @@ xrwlaload vss rwla vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.4
 xrwlbload vss rwlb vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38 $ 28 access gates, as in the array
 
 * enable loads of the other 15 columns
-xsaeload_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ foot, isolation control and output stacks, 3.6 um a column
-xsaeload_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 $ isolation control and output pull-ups, 1.68 um a column
-xprebload vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=48.6 l=0.15 ad=14.094 as=14.094 pd=97.78 ps=97.78 $ two pull-ups and the equalizer, 3.24 um a column
-xwenload_n vss wen vss vss sky130_fd_pr__nfet_01v8 w=66.3 l=0.15 ad=19.227 as=19.227 pd=133.18 ps=133.18 $ write driver stacks and isolation control, 4.42 um a column
-xwenload_p vdd wen vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ isolation control, 0.84 um a column
+xsaeload_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=47.7 l=0.15 ad=13.833 as=13.833 pd=95.98 ps=95.98 $ latch foot and output stacks, 3.18 um a column
+xsaeload_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ output pull-ups, 0.84 um a column
+xprebload vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=24.3 l=0.15 ad=7.047 as=7.047 pd=49.18 ps=49.18 $ two pull-ups and the equalizer, 1.62 um a column
+xwenload_n vss wen vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ write driver stacks, 4.0 um a column
+xisoload_p vdd isolate vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=39.58 ps=39.58 $ two isolation devices, 1.28 um a column
 
 * wires, as in the array, the columns and the top
 cbl bl vss 7f
@@ -98,6 +100,7 @@ cwl15 wl15 vss 5f
 csae sae vss 21f
 cpreb preb vss 21f
 cwen wen vss 21f
+cisolate isolate vss 21f
 cwlen wlen vss 3f
 cdone done vss 2f
 cclkb clkb vss 6f

@@ -39,10 +39,6 @@ cq q vss 10f
 .ic v(xr13.qb)=0.15 v(xr13.q)=0
 .ic v(xr14.q)=0.15 v(xr14.qb)=0
 .ic v(xr15.qb)=0.15 v(xr15.q)=0
-.ic v(xbot.qb)=0.15 v(xbot.q)=0
-.ic v(xtop.qb)=0.15 v(xtop.q)=0
-.ic v(xrepbot.qb)=0.15 v(xrepbot.q)=0
-.ic v(xreptop.qb)=0.15 v(xreptop.q)=0
 .ic v(xcol.xlatch.hold)=0.15 v(xcol.xlatch.set)=0
 .ic v(xrp0.sb)=0.15 v(xrp0.s)=0
 .ic v(xrp1.sb)=0.15 v(xrp1.s)=0
@@ -57,6 +53,7 @@ cq q vss 10f
 .ic v(xctl.xdummy.sb)=0.15 v(xctl.xdummy.s)=0
 .ic v(xctl.phb)=0.15 v(xctl.xph.m)=0
 .ic v(xcg.mb)=0.15 v(xcg.m)=0
+.ic v(xcga.mb)=0.15 v(xcga.m)=0
 
 .save v(clk) v(vdd) v(bl) v(blb) v(sae) v(q) v(wl14) v(wl15)
 .tran 10p 150n 0 100p uic

@@ -1,4 +1,3 @@
-.include ip/sense_amp.sp
 .subckt column bl blb d preb wen isolate sae q done vdd vss
 xprecharge bl blb preb vdd precharge
 xwrite bl blb d wen vdd vss write_driver

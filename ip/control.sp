@@ -134,13 +134,13 @@ xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
 xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 
 * replica bitline periphery, the devices of a data bitline at their own sizes
-xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the precharge pull-up, released from the first taper stage so it is off before rwla rises
-xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizer drain, held off
+xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the precharge pull-up, released from the first taper stage so it is off before rwla rises
+xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equalizer drain, held off
 xrwd rbl vss rwd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ write driver drain, held off
 xrwd2 rwd vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rest of the write driver stack
 
 * the isolation device is held on, so rbl carries a sense node as a bitline does during a read
-xris rsense vss rbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ isolation device, always on
+xris rsense vss rbl vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ isolation device, always on
 xrln rsense vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch nfet drain, held off
 xrlp rsense vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch pfet drain, held off
 xrlgn vss rsense vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate of the opposite latch nfet

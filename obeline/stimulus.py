@@ -24,7 +24,9 @@ OUTPUT_LATCH_NODES = ("xbank.xcol{column}.xlatch.set", "xbank.xcol{column}.xlatc
 REGISTERS = ([f"xbank.xrp{line}" for line in range(8)] + ["xbank.xrce", "xbank.xrwe"]
              + [f"xbank.xrd{bit}" for bit in range(BITS)] + ["xbank.xctl.xdummy"])
 PHASE_LATCH = ("xbank.xctl.xph.m", "xbank.xctl.phb")
-CLOCK_GATE_LATCH = ("xbank.xcg.m", "xbank.xcg.mb")
+# each clock gate's enable latch holds ce and its enable: the address bank's gate ce alone, the
+# data bank's ce and we
+CLOCK_GATE_LATCHES = {"xbank.xcga": ("ce",), "xbank.xcg": ("ce", "we")}
 
 
 def edge_time(bench, index):
@@ -90,10 +92,12 @@ def start_state(bench):
         pair = [name.format(column=column) for name in OUTPUT_LATCH_NODES]
         lines.append(biased(pair, (bench.start_q >> column) & 1))
 
-    # register slaves cleared, the phase latch and the write clock gate's latch low
+    # register slaves cleared, the phase latch low, the clock gates' latches at their enables
     lines += [biased((f"{register}.s", f"{register}.sb"), 0) for register in REGISTERS]
     lines.append(biased(PHASE_LATCH, 0))
-    lines.append(biased(CLOCK_GATE_LATCH, input_levels(bench)[0]["we"]))
+    first = input_levels(bench)[0]
+    for gate, pins in CLOCK_GATE_LATCHES.items():
+        lines.append(biased((f"{gate}.m", f"{gate}.mb"), int(all(first[pin] for pin in pins))))
     return lines
 
 
