@@ -190,12 +190,16 @@ configuration; ``tests/...`` is a pytest test.
    * - R23
      - done was built from q at the pin, so sae, restore and go wait on the customer's load.
      - moderate
-     - done from the output latch's own node.
-     - read_fast with 100 fF on every q must complete every access.
+     - done from the output latch's own nodes (doc/notes/done_from_latch_node.rst).
+     - The project rows heavy_load_completes and heavy_load_reads on the heavy_load bench, the
+       reads of read_fast with 100 fF on every q: no access may keep sense enable high to the next
+       edge and no bit may read wrong. The planted fault done_from_inverse_q.
    * - R24
      - ce low is not idle: the address, we and dummy registers clock on every edge and the write
        clock gate opens on the raw we pin.
      - moderate
-     - Registers gated with ce.
+     - The address and we registers, and the data registers, each take one clock pair from a clock
+       gate enabled by ce (and by we for the data bank), so the registers are clocked only when they
+       are used (doc/notes/register_bank_clock.rst).
      - the idle supply current idle_ua of the power_up bench (clock running, ce low), printed for
        the datasheet.

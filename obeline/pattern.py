@@ -280,6 +280,7 @@ PRINTED = {
     "pattern_lv": ["errors", "t_access_ns", "dv_far_pct", "write_q_moves", "sae_overruns"],
     "read_fast": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
     "read_lv": ["t_access_ns", "dv_far_pct", "t_wl_sae_ns", "t_clk_wl_ns", "errors"],
+    "heavy_load": ["errors", "t_access_ns", "sae_overruns"],
     "power_up": ["errors", "t_access_ns", "write_q_moves", "sae_overruns", "idle_ua"],
     "mode_switch": ["errors", "t_access_ns", "write_q_moves", "sae_overruns"],
 }

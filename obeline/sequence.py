@@ -48,6 +48,7 @@ class Bench:
     array_start: dict = field(default_factory=dict)
     ramp_ns: float = 2.0
     lv_levels: list = None  # lv pin level for each access, where it changes within the run
+    q_load_ff: float = 10.0
 
     def contents(self):
         """Word contents before each access, starting from array_start."""
@@ -163,11 +164,19 @@ def _bench(name, period_ns, lv, supply, accesses):
     return bench
 
 
+def _heavy_load_bench():
+    # read_fast with ten times the specified load on every q, which must not stretch an access
+    bench = _bench("heavy_load", 10.0, False, "vdd", read_accesses())
+    bench.q_load_ff = 100.0
+    return bench
+
+
 BENCHES = {
     "pattern_fast": _bench("pattern_fast", 10.0, False, "vdd", pattern_accesses()),
     "pattern_lv": _bench("pattern_lv", 20.0, True, "vlv", pattern_accesses()),
     "read_fast": _bench("read_fast", 10.0, False, "vdd", read_accesses()),
     "read_lv": _bench("read_lv", 20.0, True, "vlv", read_accesses()),
+    "heavy_load": _heavy_load_bench(),
     "stretch": _bench("stretch", 10.0, False, "vdd", stretch_accesses()),
     "power_up": _power_up_bench(),
     "mode_switch": _mode_switch_bench(),

@@ -10,7 +10,6 @@ from .sequence import BENCHES, BITS, WORDS
 
 EDGE_NS = 0.1
 SOURCE_OHMS = "1k"
-LOAD = "10f"
 
 # The supply ramps from 0 V and the transient starts with uic, so every node starts at 0 V.
 # Each storage element gets a small bias on the node that must end high, so that it resolves
@@ -125,7 +124,7 @@ def render(bench):
     data = " ".join(f"d{bit}" for bit in range(BITS))
     q = " ".join(f"q{bit}" for bit in range(BITS))
     lines.append(f"xbank clk ce we lv a0 a1 a2 a3 {data} {q} vdd 0 obeline_bank")
-    lines += [f"cq{bit} q{bit} 0 {LOAD}" for bit in range(BITS)]
+    lines += [f"cq{bit} q{bit} 0 {bench.q_load_ff:g}f" for bit in range(BITS)]
     lines += start_state(bench)
     return "\n".join(lines) + "\n"
 
