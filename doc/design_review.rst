@@ -136,8 +136,9 @@ configuration; ``tests/...`` is a pytest test.
        has switched", so sae stayed high, go never cleared and later accesses were lost. The
        pattern could not show it, because each of its reads changed every bit.
      - serious
-     - Each column's done is high while its sense outputs are resolved and q agrees with them, and
-       the completion block ANDs the 16 of them.
+     - Each column's done is high once its output latch holds, by its own nodes, the value that the
+       resolved sense outputs give, also when q already held it, and the completion block ANDs the
+       16 of them (doc/notes/done_from_latch_node.rst).
      - The project rows read_completes_fast and read_completes_lv count accesses whose sense enable
        is still high just before the next clock edge. pattern_fast and pattern_lv read unchanged
        data (a second read of word 15) and partly changed data (word 0 written with 0xAA55 and
@@ -148,7 +149,8 @@ configuration; ``tests/...`` is a pytest test.
        point. The pattern could not show it, because q already held the written data.
      - serious
      - The sense outputs are gated by sae, so the output latch cannot move unless sae is high, and
-       sae never rises on a write.
+       sae never rises on a write. The isolation devices of all columns share one net that is
+       closed from the registered we for the whole write.
      - The project rows write_keeps_q_fast and write_keeps_q_lv count q bits that move at any time
        point of a write. pattern_fast and pattern_lv write the complement of the held q twice.
        Met at all five locked corners on the schematic, ff at 125 C and 1.98 V included.
@@ -170,14 +172,18 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - A short path from the detector to sae, the data wordline stopped from the detector's latch,
        rbl loaded like a data bitline, and k and the lv stretch set for about 20% and 35% of the
-       supply at tt.
-     - dv_fast, dv_lv; the project rows sense_window and far_cell_mismatch.
+       supply at tt. Fast mode gives 23.5% in pattern_fast at tt. Low-voltage mode stays near the
+       full supply, because the sense_stretch row's ratio of 1.6 puts sae after the far bitline's
+       fall at 1.45 V; the attempts are in doc/notes/replica_sense_timing.rst.
+     - dv_fast, dv_lv; the project rows sense_window, far_cell_mismatch_fast and
+       far_cell_mismatch_lv (doc/notes/replica_sense_timing.rst, doc/notes/far_cell_column_bench.rst).
    * - R21
      - Supply current 396 uA at tt against 300 uA: full-swing bitlines with their sense nodes,
        register clocks, enable tapers, isolation control and short-circuit current.
      - serious
      - Cuts at each load, measured first by splitting the supply by block.
-     - idd; the measured split and the attempts in doc/notes/supply_current.rst.
+     - idd, still missed: 364.1 uA at tt after nine recorded attempts, listed in signoff/pending;
+       the measured split and the attempts in doc/notes/supply_current.rst.
    * - R22
      - Power-up was never shown: the predecoded address registers are not one-hot at power-up, so
        several wordlines can rise, and with the clock running a spurious access can swallow the

@@ -38,11 +38,15 @@ stayed high for 1.13 to 1.16 ns on its reads, against 0.99 to 1.17 ns in pattern
 10 fF.
 
 The planted fault tests/faults/done_from_inverse_q.patch swaps the two latch nodes in the done gate.
-A copy of the project with it applied gave, in pattern_fast at tt, the figures in the table below.
+A copy of the project at the commit that adds the heavy-load bench, with it applied, gave the
+figures below in ``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` (schematic
+periphery, extracted array). The faulty run printed no dv_far_pct, and the rows on it report the
+figure as not measured, which also fails.
 
 ==============  ==========  ===========
 Figure          Design      Fault
 ==============  ==========  ===========
-errors          0           FAULT_ERRORS
-sae_overruns    0           FAULT_OVERRUNS
+errors          0           232
+sae_overruns    0           13
+write_q_moves   0           96
 ==============  ==========  ===========

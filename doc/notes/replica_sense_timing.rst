@@ -107,3 +107,33 @@ bitline in about 0.25 ns. The read swing therefore changes little, and idd_ua we
 extension. In low-voltage mode the stretch must hold the wordline-to-sae time at 1.6 times that of
 fast mode, so sae comes after the bitline has fallen and dv_far_pct stays near 100%. The design
 target of 35% for low-voltage mode is not met.
+
+Attempts on the low-voltage stretch
+-----------------------------------
+
+Each attempt below is an edit of the stretch in the control block, run with ``signoff sim
+signoff/obeline_bank.toml stretch --corner tt`` and ``signoff sim signoff/obeline_bank.toml read_lv
+--corner tt`` (periphery schematic, array extracted, read_lv at 1.45 V). The ratio is the stretch
+bench's t_wl_sae_ns in low-voltage mode over fast mode; the project row sense_stretch asks for at
+least 1.6.
+
+===  ===================================================================  =====  ===============  ===============
+No.  Stretch                                                              Ratio  dv_far_pct -40C  dv_far_pct 125C
+===  ===================================================================  =====  ===============  ===============
+0    two long-channel stages (l = 0.5 um) after fired (the design)        7.63   99               97
+1    the same two stages at l = 0.15 um                                   5.38   99.2             97.3
+2    swn = nand2(lv, firedb), no delay stage                              3.57   99.2             94.3
+3    swn taken out of the sae gate (fast mode's k = 2 replica alone)      1.63   51.96            38.94
+4    attempt 2 with a 2/2 um nand2                                        3.16   100.2            87.9
+5    swn = nand2(lv, not det), through a 1/2 um inverter                  3.07   101.3            91.1
+===  ===================================================================  =====  ===============  ===============
+
+Attempt 3 (read_lv access 2.83 ns against 3.46 ns) is the shortest stretch: with only the halved
+replica it gives a ratio of 1.63, just over the row's 1.6, and still leaves 39% to 52% of the
+supply at tt. Any gate added after the detector moves sae past the far bitline's fall at 1.45 V.
+Since the row asks for a ratio of 1.6 at the same supply and the far bitline falls the supply in
+little more than the fast-mode delay, the differential in low-voltage mode cannot come near 35% at
+tt while the ratio keeps a margin. The design keeps attempt 0: its access in low-voltage mode
+(3.09 ns in pattern_lv at tt) is far inside the 20 ns period at 50 MHz, and the full swing costs
+current only in a mode that has no current row. The plan's 35% target for low-voltage mode stays
+unmet.

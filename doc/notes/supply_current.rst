@@ -122,7 +122,65 @@ No.  Change                                                               idd_ua
 Attempts 5 and 6 let the address registers switch as late as the dummy register (see the note on
 the register bank clock), which attempts 7 and 8 put right at a cost of about 2 uA each.
 
-The best figure that keeps every margin is 351.48 uA, 17% over the limit. The rest of the way needs
-a smaller read swing, that is a wordline stopped sooner after the replica fires, and tapers in the
-control block resized for their new loads (preb now drives 0.6 um pull-ups, wen no longer drives
-the sense amplifiers' isolation gates). The row stays on the list in signoff/pending.
+Attempt 8 gave 351.48 uA, 17% over the limit.
+
+After the replica-timed sense
+-----------------------------
+
+The replica-timed sense path (see the note on sense enable and the replica) loads rbl like a data
+bitline and enables the replica wordlines from go. pattern_fast at tt then drew 364.10 uA
+(``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt``, schematic periphery, extracted
+array, the tree of the commit that adds the heavy-load bench), with dv_far_pct at 23.50% and
+errors 0.
+
+Attempt 9 ended the read's wordline and closed the isolation devices from saen, the node that
+starts sae, one taper stage ahead of sae. It drew 364.77 uA (dv_far_pct 29.22%, t_access_ns
+1.657, errors 0, same command on a scratch tree), so it was not kept. The saved waveforms of that
+run show why. On the read of word 15 the far bitline was at 1.2 V when sae crossed mid-supply and
+reached 0 V about 0.2 ns later, while the wordline fell through mid-supply 0.28 ns after sae. The
+cell discharges the 16-cell bitline from the supply to 0 V in about 0.3 ns at tt, faster than the
+three gates between saen and the wordline, so no stop taken after the detector shortens the read
+swing.
+
+The split of attempt 9 below was measured as before, with one supply source a group repeating the
+bench's ramp, over the same cycles as idd_ua (sum 364.80 uA against 364.77 uA). It is given per
+cycle type, in uA, schematic periphery, extracted array, tt.
+
+=================================================  ======  ======
+Group                                              Read    Write
+=================================================  ======  ======
+precharge (bitlines and sense nodes)               70.0    58.5
+output latches                                     67.7    0.1
+sense amplifiers                                   46.2    -1.0
+control: sae driver                                34.1    -0.5
+control: replica wordlines and replica bitline     28.7    29.0
+control: clock buffer, dummy register, go          24.7    25.8
+control: preb taper                                19.2    19.6
+address, ce and we registers with their gate       30.6    32.9
+data registers with their gate                     14.3    45.0
+control: wordline enable                           14.5    12.8
+control: restore and done path                     14.5    10.6
+row decoder                                        12.0    13.1
+isolation driver                                   11.6    10.0
+completion                                         9.1     0.0
+control: detector and stretch                      8.6     8.6
+array                                              0.0     16.5
+control: wen taper                                 0.4     27.6
+control: write extension                           0.7     7.2
+write drivers and predecoders                      2.1     7.3
+total                                              409.1   323.1
+=================================================  ======  ======
+
+A read costs 86 uA more than a write. Per column and read the output latch takes about 85 fC and
+the sense amplifier about 57 fC. An estimate of the output latch's switched capacitance from its
+netlist (q with its 10 fF load, the latch nodes and done) accounts for about 45 fC. The rest was
+not split further; the sense outputs are restored through 0.42 um pull-ups, so current while they
+and done pass slowly through mid-supply is a likely share, not a measured one. The
+replica column draws as much as the precharge of six data columns, because both replica wordlines
+and rbl swing the whole supply on every access.
+
+The limit would need about 65 uA less. The groups above that could give it are the read path of the
+column (sense amplifier, output latch and completion, 123 uA in read cycles), a read swing cut by a
+wordline stop taken from rbl itself rather than from the detector, and the replica column. Each is a
+change to the timing path that must be run again over every corner and under mismatch, and none was
+made here. The row stays on the list in signoff/pending with its best figure, 364.10 uA.
