@@ -58,8 +58,8 @@ configuration; ``tests/...`` is a pytest test.
        took the slow corner as cold only.
      - serious
      - sf is at 125 C, the access rows run at both temperatures, and the write margin is held at sf.
-     - the locked corners and rows. The crossings outside the locked corners are not run yet
-       (pending).
+     - the locked corners and rows, and the crossings outside them, run once with each block's
+       shortest bench (doc/notes/crossings.rst).
    * - R6
      - Clock to wlen was budgeted at 0.45 ns while the clock buffer, a flop and a predecoder alone take
        1.25 to 1.45 ns at ss.
