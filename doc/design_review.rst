@@ -51,8 +51,8 @@ configuration; ``tests/...`` is a pytest test.
      - replica_cell is the bitcell with qb tied to vdd. rwla and rwlb carry 32 access gates and a
        data wordline's wire, and rbl carries a data bitline's precharge, equalizer, write-driver and
        isolation drains.
-     - dv_fast, dv_lv. The far-cell differential under mismatch on a column bench waits for the
-       corner work (pending).
+     - dv_fast, dv_lv, and the far cell's differential under mismatch on the far column bench, the
+       project rows far_cell_mismatch_fast and far_cell_mismatch_lv.
    * - R5
      - Writes at sf, 125 C, 1.45 V and nfet stacks at ss, 125 C were never judged, because the plan
        took the slow corner as cold only.
@@ -83,13 +83,14 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - lv halves the replica cells (rwlb off) and switches a delay chain into the path from the
        detector to the wordline stop and sae.
-     - the project row sense_stretch (ratio of at least 1.6). The planted fault that ignores lv is not
-       built yet (pending).
+     - the project row sense_stretch (ratio of at least 1.6). No planted fault ignores lv; the row
+       is the only cover.
    * - R9
      - With taps only in the edge ring, the middle rows of the array lie over 15 um from a tap.
      - serious
      - A tap row between rows 7 and 8 and taps in the edge ring.
-     - the array netlist has the tap row. DRC waits for the drawn array (pending).
+     - the drawn array has the tap row, and signoff/core.toml checks its DRC, LVS and extraction;
+       make layout prints the farthest transistor's distance from a tap, 4.17 um.
    * - R10
      - The write-margin sweep started unset, so the symmetric cell sat at its metastable point and a
        level measure passed at every sample.
