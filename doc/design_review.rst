@@ -74,9 +74,9 @@ configuration; ``tests/...`` is a pytest test.
      - The decks set their maximum step and save only what they measure. The solver runs KLU with
        device bypass. The planted fault aims at a row judged at tt alone.
      - CI's run time; doc/notes/cpu_time.rst records each macro transient and splits two of them
-       into netlist, operating point and transient. Still open: the sign-off run of .ci/run on a
-       clean clone took 9414 s and failed on runs past their time-out, the held operating point of
-       the cold read decks being most of it. The missed budgets stand in signoff/pending.
+       into netlist, operating point and transient. With the power-up start (R19) the sign-off run
+       of .ci/run on a clean clone took 34 min 6 s on 8 cores. The pattern benches and one read
+       run still miss their budgets of one core, which stand in signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.

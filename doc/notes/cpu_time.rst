@@ -64,3 +64,33 @@ The figures equal those of the held start within 0.1% (read_fast 2.6193 ns at -4
 plan's budgets of 2 minutes for pattern_fast and 4 for pattern_lv are still missed, and are listed in
 signoff/pending. About 40 s of each run is the expansion of the netlist, which signoff runs with
 ``ngbehavior=hsa``.
+
+Sign-off run with the drawn array
+---------------------------------
+
+``.ci/run`` on a clean clone of commit 5a336b0, with an empty HOME, took 34 min 6 s of wall time on
+8 cores and 172 min 43 s of user CPU time, with six runs at a time (``make test``, ``JOBS`` 6). It
+ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, with only rows on the pending list
+failing. Every macro bench ran on the extracted array. The figures below are the wall time of each
+run in that sign-off, from its command file to its last output, netlist expansion included. With six
+single-thread runs on 8 cores each run had a core of its own, so the wall time stands for the CPU
+time of one core, slowed by the shared memory.
+
+=============  =========================  =============  ==============
+Bench          Runs                       Time per run   Budget
+=============  =========================  =============  ==============
+pattern_fast   5 corners                  364 to 412 s   4 min
+pattern_lv     5 corners                  354 to 440 s   4 min
+read_fast      5 corners, -40 and 125 C   92 to 116 s    2 min
+read_lv        5 corners, -40 and 125 C   103 to 124 s   2 min
+stretch        5 corners, both modes      113 to 128 s
+power_up       5 corners                  169 to 191 s
+mode_switch    ss and ff                  199 to 214 s
+heavy_load     tt                         105 s
+=============  =========================  =============  ==============
+
+The whole run met the budget of 40 minutes, though not the specification's aim of 30. pattern_fast
+and pattern_lv still miss 4 minutes by about 60%, and one read run (read_lv at tt, -40 C) took 124 s
+against 2 minutes. About 40 s of each is netlist expansion. The time-outs of the bench entries
+(15 minutes for the pattern benches and mode_switch, 10 for the read, stretch and heavy-load
+benches) were left as they were; they are two to five times the times above.
