@@ -142,45 +142,57 @@ cell discharges the 16-cell bitline from the supply to 0 V in about 0.3 ns at tt
 three gates between saen and the wordline, so no stop taken after the detector shortens the read
 swing.
 
-The split of attempt 9 below was measured as before, with one supply source a group repeating the
-bench's ramp, over the same cycles as idd_ua (sum 364.80 uA against 364.77 uA). It is given per
-cycle type, in uA, schematic periphery, extracted array, tt.
+The split below is of the design, measured as before on a scratch copy of the pattern_fast run of
+the sign-off on commit 5a336b0, with one supply source a group repeating the bench's ramp, and the
+sense amplifier and output latch split by their device groups. The copy stops at 122 ns, after the
+cycles that idd_ua averages. The figures are means over those cycles by type, in uA, schematic
+periphery, extracted array, tt.
 
 =================================================  ======  ======
 Group                                              Read    Write
 =================================================  ======  ======
-precharge (bitlines and sense nodes)               70.0    58.5
-output latches                                     67.7    0.1
-sense amplifiers                                   46.2    -1.0
-control: sae driver                                34.1    -0.5
-control: replica wordlines and replica bitline     28.7    29.0
-control: clock buffer, dummy register, go          24.7    25.8
-control: preb taper                                19.2    19.6
-address, ce and we registers with their gate       30.6    32.9
+precharge (bitlines and sense nodes)               74.9    59.5
+output latch: set and hold nodes                   24.8    0.1
+output latch: q driver                             21.1    0.0
+output latch: done gate                            21.9    0.1
+sense amplifier: latch and foot                    9.1     -0.3
+sense amplifier: threshold inverters               8.1     -0.1
+sense amplifier: output stage                      23.7    0.0
+control: sae driver                                31.2    0.0
+control: replica wordlines and replica bitline     28.6    29.0
+control: clock buffer, dummy register, go          24.5    25.6
+control: preb taper                                19.7    19.4
+address, ce and we registers with their gate       30.6    33.3
 data registers with their gate                     14.3    45.0
-control: wordline enable                           14.5    12.8
-control: restore and done path                     14.5    10.6
-row decoder                                        12.0    13.1
-isolation driver                                   11.6    10.0
-completion                                         9.1     0.0
-control: detector and stretch                      8.6     8.6
-array                                              0.0     16.5
-control: wen taper                                 0.4     27.6
+control: wordline enable                           13.3    12.4
+control: restore and done path                     14.5    10.5
+row decoder                                        12.4    13.0
+isolation driver                                   13.3    9.7
+completion                                         8.9     0.0
+control: detector and stretch                      8.5     8.6
+array                                              0.0     16.8
+control: wen taper                                 0.4     27.4
 control: write extension                           0.7     7.2
 write drivers and predecoders                      2.1     7.3
-total                                              409.1   323.1
+total                                              406.4   324.4
 =================================================  ======  ======
 
-A read costs 86 uA more than a write. Per column and read the output latch takes about 85 fC and
-the sense amplifier about 57 fC. An estimate of the output latch's switched capacitance from its
-netlist (q with its 10 fF load, the latch nodes and done) accounts for about 45 fC. The rest was
-not split further; the sense outputs are restored through 0.42 um pull-ups, so current while they
-and done pass slowly through mid-supply is a likely share, not a measured one. The
-replica column draws as much as the precharge of six data columns, because both replica wordlines
-and rbl swing the whole supply on every access.
+A read costs 82 uA more than a write. Per column and read, the q driver takes 26 fC, the done gate
+27 fC and the sense output stage 30 fC. The switched capacitance of their netlists (q with its
+10 fF load and the driver's drains, rising on half the reads; the done node; one sense output with
+the gates that it drives) accounts for about half of each, about 14, 13 and 15 fC. The other half
+was not split further. Short-circuit current while the sense outputs, which are restored through
+0.42 um pull-ups after sae falls, and the latch nodes pass slowly through mid-supply is a likely
+cause, not a measured one. The replica column draws as much as the precharge of six data columns,
+because both replica wordlines and rbl swing the whole supply on every access.
+
+A second copy of that run, saving the nodes of column 15 and of the control block, shows the read
+of word 15 at 121 ns. sae crossed mid-supply 0.14 ns after the wordline rose, the isolation net
+0.11 ns after sae, and the wordline fell 0.37 ns after sae. By the time the isolation devices
+closed, the latch had pulled its low sense node, and through the open device the bitline, to 0 V.
 
 The limit would need about 65 uA less. The groups above that could give it are the read path of the
-column (sense amplifier, output latch and completion, 123 uA in read cycles), a read swing cut by a
+column (sense amplifier, output latch and completion, 118 uA in read cycles), a read swing cut by a
 wordline stop taken from rbl itself rather than from the detector, and the replica column. Each is a
 change to the timing path that must be run again over every corner and under mismatch, and none was
 made here. The row stays on the list in signoff/pending with its best figure, 364.10 uA.
