@@ -189,7 +189,8 @@ because both replica wordlines and rbl swing the whole supply on every access.
 A second copy of that run, saving the nodes of column 15 and of the control block, shows the read
 of word 15 at 121 ns. sae crossed mid-supply 0.14 ns after the wordline rose, the isolation net
 0.11 ns after sae, and the wordline fell 0.37 ns after sae. By the time the isolation devices
-closed, the latch had pulled its low sense node, and through the open device the bitline, to 0 V.
+closed, the latch had pulled its low sense node to 0 V and, through the open device, the bitline to
+about 0.3 V. The cell took the bitline the rest of the way to 0 V before the wordline fell.
 
 The limit would need about 65 uA less. The groups above that could give it are the read path of the
 column (sense amplifier, output latch and completion, 118 uA in read cycles), a read swing cut by a
