@@ -183,7 +183,7 @@ configuration; ``tests/...`` is a pytest test.
        register clocks, enable tapers, isolation control and short-circuit current.
      - serious
      - Cuts at each load, measured first by splitting the supply by block.
-     - idd, still missed: 364.1 uA at tt after nine recorded attempts, listed in signoff/pending;
+     - idd, still missed: 364.1 uA at tt after thirteen recorded attempts, listed in signoff/pending;
        the measured split and the attempts in doc/notes/supply_current.rst.
    * - R22
      - Power-up was never shown: the predecoded address registers are not one-hot at power-up, so

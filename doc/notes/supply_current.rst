@@ -192,8 +192,25 @@ of word 15 at 121 ns. sae crossed mid-supply 0.14 ns after the wordline rose, th
 closed, the latch had pulled its low sense node to 0 V and, through the open device, the bitline to
 about 0.3 V. The cell took the bitline the rest of the way to 0 V before the wordline fell.
 
+Four more attempts were each one ``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt``
+on a scratch tree of commit ad0b516 with one change. None was kept, since together they save less
+than 7 uA. errors, write_q_moves and sae_overruns stayed 0.
+
+===  ===================================================================  =========  ==========  ==========
+No.  Change                                                               idd_ua     t_access    dv_far_pct
+===  ===================================================================  =========  ==========  ==========
+-    the design                                                           364.10     1.629 ns    23.50
+10   the read's wordline stop taken from the detector in place of the     413.51     1.633 ns    24.78
+     fired latch (not analysed further)
+11   output latch q driver 1.0/0.5 um in place of 2.0/1.0 um              361.92     1.658 ns    23.20
+12   sae driver nfet 3 um in place of 8 um                                363.07     1.634 ns    19.98
+13   clock buffer 1.0/2.0 um, preb driver 3/6 um and address register     360.65     1.662 ns    20.64
+     outputs 0.64/1.28 um in place of 1.5/3, 5/10 and 1.0/2.0 um
+===  ===================================================================  =========  ==========  ==========
+
 The limit would need about 65 uA less. The groups above that could give it are the read path of the
 column (sense amplifier, output latch and completion, 118 uA in read cycles), a read swing cut by a
 wordline stop taken from rbl itself rather than from the detector, and the replica column. Each is a
 change to the timing path that must be run again over every corner and under mismatch, and none was
-made here. The row stays on the list in signoff/pending with its best figure, 364.10 uA.
+made here. Attempts 11 to 13 show that resizing the drivers for their loads gives a few uA at most.
+The row stays on the list in signoff/pending with its best figure, 364.10 uA.
