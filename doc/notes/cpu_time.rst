@@ -90,7 +90,9 @@ heavy_load     tt                         105 s
 =============  =========================  =============  ==============
 
 The whole run met the budget of 40 minutes, though not the specification's aim of 30. pattern_fast
-and pattern_lv still miss 4 minutes by about 60%, and one read run (read_lv at tt, -40 C) took 124 s
-against 2 minutes. About 40 s of each is netlist expansion. The time-outs of the bench entries
-(15 minutes for the pattern benches and mode_switch, 10 for the read, stretch and heavy-load
-benches) were left as they were; they are two to five times the times above.
+and pattern_lv still miss 4 minutes by 48 to 83%, and one read run (read_lv at tt, -40 C) took 124 s
+against 2 minutes. About 40 s of each is netlist expansion. After this run the time-outs of the
+bench entries were set from these times: 12 minutes for the pattern benches, 8 for mode_switch and power_up, 5 for
+the read, stretch and heavy-load benches, 3 for the far column benches (11 to 23 s a run) and 2 for
+the cell benches (under 3 s a run). The sign-off run that the README's results table names was
+made before that change.
