@@ -69,30 +69,34 @@ Sign-off run with the drawn array
 ---------------------------------
 
 ``.ci/run`` on a clean clone of commit 5a336b0, with an empty HOME, took 34 min 6 s of wall time on
-8 cores and 172 min 43 s of user CPU time, with six runs at a time (``make test``, ``JOBS`` 6). It
-ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, with only rows on the pending list
-failing. Every macro bench ran on the extracted array. The figures below are the wall time of each
-run in that sign-off, from its command file to its last output, netlist expansion included. With six
-single-thread runs on 8 cores each run had a core of its own, so the wall time stands for the CPU
-time of one core, slowed by the shared memory.
+8 cores and 172 min 43 s of user CPU time, with six runs at a time (``make test``, ``JOBS`` 6). The
+same on commit 0bc7bd2, which changed only the bench time-outs and the documents, took 29 min 20 s
+and 148 min 31 s and gave the same figures. Each ended SIGNOFF PASS for the core and SIGNOFF OPEN
+for the macro, with only rows on the pending list failing. Every macro bench ran on the extracted
+array. The figures below are the wall time of each run in those sign-offs, from its command file to
+its last output, netlist expansion included. With six single-thread runs on 8 cores each run had a
+core of its own, so the wall time stands for the CPU time of one core, slowed by the shared memory.
 
-=============  =========================  =============  ==============
-Bench          Runs                       Time per run   Budget
-=============  =========================  =============  ==============
-pattern_fast   5 corners                  364 to 412 s   4 min
-pattern_lv     5 corners                  354 to 440 s   4 min
-read_fast      5 corners, -40 and 125 C   92 to 116 s    2 min
-read_lv        5 corners, -40 and 125 C   103 to 124 s   2 min
-stretch        5 corners, both modes      113 to 128 s
-power_up       5 corners                  169 to 191 s
-mode_switch    ss and ff                  199 to 214 s
-heavy_load     tt                         105 s
-=============  =========================  =============  ==============
+=============  =========================  =============  =============  ========
+Bench          Runs                       5a336b0        0bc7bd2        Budget
+=============  =========================  =============  =============  ========
+pattern_fast   5 corners                  364 to 412 s   309 to 340 s   4 min
+pattern_lv     5 corners                  354 to 440 s   337 to 361 s   4 min
+read_fast      5 corners, -40 and 125 C   92 to 116 s    85 to 108 s    2 min
+read_lv        5 corners, -40 and 125 C   103 to 124 s   86 to 100 s    2 min
+stretch        5 corners, both modes      113 to 128 s   95 to 103 s
+power_up       5 corners                  169 to 191 s   146 to 163 s
+mode_switch    ss and ff                  199 to 214 s   159 to 174 s
+heavy_load     tt                         105 s          91 s
+far_cell_fast  ss and sf, 25 samples      11 to 19 s     9 to 13 s
+far_cell_lv    ss and sf, 20 samples      15 to 23 s     13 to 20 s
+=============  =========================  =============  =============  ========
 
-The whole run met the budget of 40 minutes, though not the specification's aim of 30. pattern_fast
-and pattern_lv still miss 4 minutes by 48 to 83%, and one read run (read_lv at tt, -40 C) took 124 s
-against 2 minutes. About 40 s of each is netlist expansion. After this run the time-outs of the
-bench entries were set from these times: 12 minutes for the pattern benches, 8 for mode_switch and power_up, 5 for
-the read, stretch and heavy-load benches, 3 for the far column benches (11 to 23 s a run) and 2 for
-the cell benches (under 3 s a run). The sign-off run that the README's results table names was
-made before that change.
+Both runs met the budget of 40 minutes, and the second also the specification's aim of 30.
+pattern_fast and pattern_lv still miss 4 minutes by 29 to 83%. One read run (read_lv at tt, -40 C)
+took 124 s in the first run, over the budget of 2 minutes, and every read run stayed within it in
+the second. Netlist expansion took about 40 s a run when it was last measured (above). After the
+first run the time-outs of the bench entries were set from its times: 12 minutes for the pattern
+benches, 8 for mode_switch and power_up, 5 for the read, stretch and heavy-load benches, 3 for the
+far column benches and 2 for the cell benches (under 3 s a run). The second run, which the README's
+results table names, used them.
