@@ -115,6 +115,10 @@ Run the checkerboard pattern at the typical corner and print its figures:
 
     make pattern
 
+`signoff sim` also judges the rows that the bench's figures feed, and exits with status 1 when one
+of them is missed, so `make pattern` ends with an error while the idd row is missed (it is on the
+list in signoff/pending).
+
 Run the tests (pytest, then `signoff run` on every configuration in signoff/), as CI does:
 
     make test
