@@ -1,0 +1,117 @@
+Real-number model
+=================
+
+Design
+------
+
+model/obeline_bank_model.sv has the macro's ports and a 16 by 16 array ``mem``. A write stores d at
+the rising edge of clk. A read samples ``mem[a]`` at the edge, and q takes that value one access
+time later, the access time of the mode that lv selects at the edge. q holds otherwise. The access
+time is composed from the stages of the read path:
+
+==========================  ====================================================================
+Term                        Equation
+==========================  ====================================================================
+replica, rwla to detector   t_rbl = T_WL_RISE / 2 + C_BL x DV_DET / (K x I_REP) + T_DET
+wordline to sae             t_wl_sae = t_rbl - T_RWL_LEAD + T_STRETCH + T_DET_SAE
+differential at sae         dv = min(I_CELL x (t_wl_sae - T_WL_RISE / 2) / C_BL, VSUP)
+clock to q                  t_access = T_CLK_WL + t_wl_sae + T_SAE_Q
+==========================  ====================================================================
+
+The replica cells and the far cell are taken to conduct their full read current from half a
+wordline rise (50% to 90%) after the wordline's midpoint. rbl is taken to carry the load of a data
+bitline, as the architecture asks, so the replica discharge uses the data bitline's capacitance.
+K is 4 in fast mode (rwla and rwlb) and 2 in low-voltage mode (rwla alone). T_STRETCH is zero in fast
+mode. Each parameter has a fast-mode and a low-voltage value (suffix _FAST or _LV), and every one
+can be set at instantiation. The defaults are the plan's budget at ss and the lowest supply of each
+mode (2.95 ns and 5.5 ns).
+
+Parameter extraction
+--------------------
+
+The model bench (``model``, obeline/model.py) runs the far column slice of the far_cell benches
+(the last data column with its 16 bitcells, the replica column, the control, the row decoder,
+the registers, and the loads of the other 15 columns) in each mode, fast mode at the corner's vdd
+and low-voltage mode at its vlv. Two probe cells in the same run, a data cell holding 0 and a
+replica cell, have their wordline and bitlines held at the supply, and give the read currents.
+All timing comes from the read of word 15 after word 14.
+
+The slice's wordlines carry an estimated wire load of 5 fF each, while the extracted array gives
+31.2 fF on wl15 and on each replica wordline (the sum of its capacitors on the net). With the
+estimate alone the slice raised wl15 0.17 ns earlier than the macro in low-voltage mode at ss, and
+the model was 6.35% faster than the macro there. The bench therefore reads the array's capacitors
+from the corner's netlist and adds the difference to wl14, wl15, rwla and rwlb of the slice
+(26.2 fF each).
+
+============  ===================================================================================
+Parameter     Measurement in the slice
+============  ===================================================================================
+T_CLK_WL      clk at 50% to wl15 at 50%
+T_WL_RISE     wl15 from 50% to 90% of the supply
+T_RWL_LEAD    rwla at 50% ahead of wl15 at 50%
+I_CELL        current of the data probe cell, bitline at the supply
+I_REP         current of the replica probe cell
+C_BL          I_CELL over the steepest fall of bl
+DV_DET        fall of rbl where it meets the detector's rising output (the trip)
+T_DET         trip to the detector output at 50%
+T_STRETCH     detector output to swn at 50% (low-voltage mode)
+T_DET_SAE     detector output (fast mode) or swn (low-voltage mode) to sae at 50%
+T_SAE_Q       sae at 50% to q at 50% into 10 fF, the slower of a falling and a rising q
+============  ===================================================================================
+
+The model then runs in Icarus (model/obeline_bank_model_tb.sv) with those parameters: words 15 and
+14 are written with complementary data and read alternately in fast mode at 100 MHz, then in
+low-voltage mode at 50 MHz after a cycle with ce low. The bench times the model's q from the clock
+edge, and runs read_fast and read_lv of the whole macro (periphery schematic, array extracted) at
+the same corner from a power-up start. access_err_pct is the worse of the two modes'
+|model - transistor| / transistor.
+
+Result
+------
+
+``signoff sim signoff/obeline_bank.toml model --corner CORNER``, one run per corner, with the
+wordline loads above. The model's parameters come from the slice (periphery schematic, bitcells
+extracted, wordline wires from the extracted array), the transistor access from the macro
+(periphery schematic, array extracted). Fast mode runs at the corner's vdd and low-voltage mode at
+its vlv.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ========
+Corner  Model fast  Macro fast  Model lv    Macro lv    Error       dv model    dv slice    CPU time
+        (ns)        (ns)        (ns)        (ns)        (%)         fast (%)    fast (%)
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ========
+tt      1.655       1.630       3.143       3.123       1.52        14.56       21.40       261 s
+ss      2.501       2.457       4.892       5.001       2.17        18.05       25.05       247 s
+ff      1.310       1.266       2.310       2.238       3.49        14.74       21.52       276 s
+sf      1.985       1.932       3.469       3.454       2.74        13.76       21.13       270 s
+fs      1.944       1.977       3.720       3.873       3.94        16.38       22.62       262 s
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ========
+
+The model's differential in low-voltage mode is the whole supply at every corner, as the slice's
+is (96.4% to 100.2%). The CPU time is that of the whole bench on one core, of which the two macro
+reads take about 200 s and the two slice runs about 25 s.
+
+The model's differential in fast mode reads about 7 points below the slice's own. The slice's far
+bitline falls by the model's law: with its measured wordline-to-sae time in place of the model's,
+the equation gives 21.8% against the slice's 21.77% at tt before the wordline loads were added.
+The replica does not. rbl falls at about 13 V/ns at tt, where four cells of 187 uA on the data
+bitline's 27 fF would give 28 V/ns, so the replica fires about 20 ps later than its equation, and
+the far bitline falls 6.9 V/ns in that time. The access time moves by little more than those 20 ps.
+
+Planted fault
+-------------
+
+The fault sense_enable_driver_undersized leaves the sae driver at 0.84/1.68 um in place of 8/16
+um. The project row model_sense_window (the model's differential in fast mode at tt, at most 50%)
+fails with it, and is met without it:
+
+=========  ====================  ==========  ==========  ==========
+Tree       dv_model_fast_pct     Model fast  Macro fast  Error
+=========  ====================  ==========  ==========  ==========
+as built   14.56                 1.655 ns    1.630 ns    1.52%
+patched    90.34                 1.968 ns    1.919 ns    2.58%
+=========  ====================  ==========  ==========  ==========
+
+The patched run is ``signoff sim signoff/obeline_bank.toml model --corner tt`` on a copy of the
+project with the patch applied. T_DET_SAE went from 0.130 ns to 0.375 ns in fast mode, and the
+slice's own differential from 21.40% to 84.85%. The model follows the macro with the fault, so
+model_access stays met.
