@@ -20,14 +20,15 @@ set_load 0.010 [concat $chip_outputs $macro_inputs]
 set_input_delay -clock clk -max $bist_access_ns [get_ports {macro_q[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {macro_q[*]}]
 
-# the macro's inputs: setup 0.7 ns and hold 0.2 ns, the low-voltage budgets
+# the macro's inputs: the low-voltage setup budget of 0.7 ns, above the measured 0.15 ns, and the
+# measured hold of 0.3 ns (low-voltage mode at ss), which is over the plan's 0.2 ns
 set_output_delay -clock clk -max 0.7 $macro_inputs
-set_output_delay -clock clk -min -0.2 $macro_inputs
+set_output_delay -clock clk -min -0.3 $macro_inputs
 
-# The chip's own signals already meet the macro's 0.2 ns hold without this block, so they are
-# given 0.2 ns as their earliest arrival, and the multiplexer only adds to it.
+# The chip's own signals already meet the macro's 0.3 ns hold without this block, so they are
+# given 0.3 ns as their earliest arrival, and the multiplexer only adds to it.
 set_input_delay -clock clk -max $chip_budget_ns $chip_inputs
-set_input_delay -clock clk -min 0.2 $chip_inputs
+set_input_delay -clock clk -min 0.3 $chip_inputs
 set_output_delay -clock clk -max $chip_budget_ns $chip_outputs
 set_output_delay -clock clk -min 0.0 $chip_outputs
 

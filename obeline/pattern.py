@@ -283,6 +283,8 @@ PRINTED = {
     "heavy_load": ["errors", "t_access_ns", "sae_overruns"],
     "power_up": ["errors", "t_access_ns", "write_q_moves", "sae_overruns", "idle_ua"],
     "mode_switch": ["errors", "t_access_ns", "write_q_moves", "sae_overruns"],
+    "window_fast": ["errors", "t_access_ns"],
+    "window_lv": ["errors", "t_access_ns"],
 }
 
 

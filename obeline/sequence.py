@@ -49,6 +49,7 @@ class Bench:
     ramp_ns: float = 2.0
     lv_levels: list = None  # lv pin level for each access, where it changes within the run
     q_load_ff: float = 10.0
+    shifted: bool = False  # pins change the deck parameter shift (ns) ahead of the next edge
 
     def contents(self):
         """Word contents before each access, starting from array_start."""
@@ -137,6 +138,19 @@ def mode_switch_accesses():
     return fast + to_lv + to_fast
 
 
+def window_accesses():
+    """Every pin that matters changes at every edge: ce, we, all address bits and all data bits
+    of each write, and every write must land for the reads after it to pass."""
+    return [write(0, 0xAAAA), write(15, 0x5555), read(0), read(15),
+            write(15, 0xAAAA), write(0, 0x5555), read(15), read(0), IDLE]
+
+
+def _window_bench(name, period_ns, lv, supply):
+    bench = _bench(name, period_ns, lv, supply, window_accesses())
+    bench.shifted = True
+    return bench
+
+
 def _mode_switch_bench():
     steps = [(IDLE, 0)] * len(POWER_UP) + mode_switch_accesses()
     accesses = [access for access, _ in steps]
@@ -180,4 +194,6 @@ BENCHES = {
     "stretch": _bench("stretch", 10.0, False, "vdd", stretch_accesses()),
     "power_up": _power_up_bench(),
     "mode_switch": _mode_switch_bench(),
+    "window_fast": _window_bench("window_fast", 10.0, False, "vdd"),
+    "window_lv": _window_bench("window_lv", 20.0, True, "vlv"),
 }

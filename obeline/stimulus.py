@@ -49,8 +49,15 @@ def input_levels(bench):
 
 
 def pwl(points):
-    body = " ".join(f"{time:.4f}n {'{vsup}' if level else '0'}" for time, level in points)
+    body = " ".join(f"{timestamp(time)} {'{vsup}' if level else '0'}" for time, level in points)
     return f"pwl({body})"
+
+
+def timestamp(time):
+    """A time in ns, or (time, True) for a time less the deck parameter shift."""
+    if isinstance(time, tuple):
+        return f"{{({time[0]:.4f}-shift)*1e-9}}"
+    return f"{time:.4f}n"
 
 
 def pin_points(bench, levels, pin):
@@ -58,7 +65,12 @@ def pin_points(bench, levels, pin):
     points = [(0.0, levels[0][pin])]
     for index in range(1, len(levels)):
         before, after = levels[index - 1][pin], levels[index][pin]
-        if before != after:
+        if before == after:
+            continue
+        if bench.shifted:
+            start = edge_time(bench, index) - EDGE_NS / 2
+            points += [((start, True), before), ((start + EDGE_NS, True), after)]
+        else:
             start = edge_time(bench, index) - half - EDGE_NS / 2
             points += [(start, before), (start + EDGE_NS, after)]
     return points

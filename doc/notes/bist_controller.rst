@@ -130,18 +130,23 @@ Constraint                   Value
 clock                        10 ns; 20 ns in low-voltage mode
 uncertainty                  0.20 ns setup, 0.05 ns hold
 macro_q                      latest 4.0 ns (10 ns), earliest 0 ns after clk
-macro_ce to macro_d          setup 0.7 ns, hold 0.2 ns at the macro
-chip inputs                  latest 20% of the period, earliest 0.2 ns
+macro_ce to macro_d          setup 0.7 ns, hold 0.3 ns at the macro
+chip inputs                  latest 20% of the period, earliest 0.3 ns
 chip outputs                 latest 20% of the period before the edge
 loads and drivers            10 fF; sky130_fd_sc_hd__buf_2
 ===========================  ============================================
 
-The chip's inputs are given 0.2 ns as their earliest arrival because they must meet the macro's
-hold without this block, and the multiplexer only delays them. Budgets count from clk at the
+The macro's setup is the plan's low-voltage budget of 0.7 ns, above the 0.15 ns measured at ss.
+Its hold is the 0.3 ns measured in low-voltage mode at ss (the setup and hold table of the
+datasheet), which is over the plan's 0.2 ns. The chip's inputs are given 0.3 ns as their earliest
+arrival because they must meet the macro's hold without this block, and the multiplexer only
+delays them. Budgets count from clk at the
 block's port, which is where the macro's clock is taken.
 
-These figures come from ``signoff sim signoff/obeline_bank.toml bist_flow --corner tt`` (routed
-layout, OpenRCX parasitics, 1 min 40 s on two cores).
+These figures come from ``signoff sim signoff/obeline_bank.toml bist_flow --corner tt`` with the
+measured hold of 0.3 ns (routed layout, OpenRCX parasitics, about 2 minutes on two cores). The
+first runs, with the plan's 0.2 ns, gave the same area, cells and setup slacks, and a hold slack of
+0.154 ns at the fast corner.
 
 =========================================  ==========
 Figure                                     Value
@@ -155,13 +160,13 @@ KLayout DRC markers on the GDS             0
 antenna violations                         0
 setup slack, slow corner                   2.443 ns
 setup slack, fast corner                   4.883 ns
-hold slack, slow corner                    0.270 ns
-hold slack, fast corner                    0.154 ns
+hold slack, slow corner                    0.370 ns
+hold slack, fast corner                    0.202 ns
 =========================================  ==========
 
 The same layout was timed in low-voltage mode at 50 MHz with q at 10 ns, at the kit's nearest
 Liberty corners below 1.45 V (ss at 100 C and 1.40 V, ss at -40 C and 1.44 V) and at ff, -40 C and
-1.65 V. The worst setup slack is 3.587 ns (ss, -40 C) and the worst hold slack 0.160 ns (ff).
+1.65 V. The worst setup slack is 3.587 ns (ss, -40 C) and the worst hold slack 0.260 ns (ff).
 
 The platform's DRC deck checks the metal layers and the manufacturing grid, not the front end,
 which comes from the standard cells. No LVS is run, because the flow's ``make lvs`` fails as

@@ -1,0 +1,16 @@
+obeline_bank setup and hold window, fast mode at vdd: every pin changes {shift} ns ahead of the next edge
+.include ip/column.sp
+.include ip/obeline_bank.sp
+.include benches/stimulus/window_fast.sp
+.param vsup={vdd}
+.save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
+.tran 10p 120n 0 100p uic
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata window_fast.data v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
+.endc
+.end
