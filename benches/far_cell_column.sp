@@ -75,28 +75,27 @@ xprebload vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=24.3 l=0.15 ad=7.047 as=7.0
 xwenload_n vss wen vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ write driver stacks, 4.0 um a column
 xisoload_p vdd isolate vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=39.58 ps=39.58 $ two isolation devices, 1.28 um a column
 
-* wires, as in the array, the columns and the top
-cbl bl vss 7f
-cblb blb vss 7f
-crbl rbl vss 7f
-crwla rwla vss 5f
-crwlb rwlb vss 5f
-cwl0 wl0 vss 5f
-cwl1 wl1 vss 5f
-cwl2 wl2 vss 5f
-cwl3 wl3 vss 5f
-cwl4 wl4 vss 5f
-cwl5 wl5 vss 5f
-cwl6 wl6 vss 5f
-cwl7 wl7 vss 5f
-cwl8 wl8 vss 5f
-cwl9 wl9 vss 5f
-cwl10 wl10 vss 5f
-cwl11 wl11 vss 5f
-cwl12 wl12 vss 5f
-cwl13 wl13 vss 5f
-cwl14 wl14 vss 5f
-cwl15 wl15 vss 5f
+* wires of the extracted array (capacitance only) less those of the slice's own drawn cells: 31.2 fF on
+* every wordline and replica wordline against 1.74 fF for a drawn bitcell and 1.69 fF for a replica
+* cell; the 16 drawn cells and 2 edge cells on each bitline already carry more than the array's 5.8 fF
+crwla rwla vss 27.8f
+crwlb rwlb vss 27.8f
+cwl0 wl0 vss 29.4f
+cwl1 wl1 vss 29.4f
+cwl2 wl2 vss 29.4f
+cwl3 wl3 vss 29.4f
+cwl4 wl4 vss 29.4f
+cwl5 wl5 vss 29.4f
+cwl6 wl6 vss 29.4f
+cwl7 wl7 vss 29.4f
+cwl8 wl8 vss 29.4f
+cwl9 wl9 vss 29.4f
+cwl10 wl10 vss 29.4f
+cwl11 wl11 vss 29.4f
+cwl12 wl12 vss 29.4f
+cwl13 wl13 vss 29.4f
+cwl14 wl14 vss 29.4f
+cwl15 wl15 vss 29.4f
 csae sae vss 21f
 cpreb preb vss 21f
 cwen wen vss 21f

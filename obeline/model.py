@@ -114,22 +114,28 @@ def net_capacitance(text, nets, subckt=None):
     return total
 
 
-# wordlines that rise in the slice's reads carry its own wire estimate; the extracted array's
-# wire capacitance is about six times that, so the difference is added to the slice
+# The wordlines that rise in the slice's reads carry a wire load written into the slice from the
+# extracted array. Any part of the array's capacitance that the slice's wire load and its own drawn
+# cells leave out is added here, so a changed drawing still reaches the model.
 SLICE = "benches/far_cell_column.sp"
-WORDLINES = ["wl14", "wl15", "rwla", "rwlb"]
+WORDLINES = {"wl14": ("bitcell", "wl", 1), "wl15": ("bitcell", "wl", 1),
+             "rwla": ("replica_cell", "wl", 2), "rwlb": ("replica_cell", "wl", 2)}
+# rounding of the slice's written loads
+LOAD_TOLERANCE_FF = 1.0
 
 
 def wordline_loads(netlist):
-    extracted = net_capacitance(Path(netlist).read_text(), WORDLINES, subckt="array")
-    estimated = net_capacitance((ROOT / SLICE).read_text(), WORDLINES)
-    lines = ["* wordline wire loads of the extracted array, less the slice's own estimate"]
-    for net in WORDLINES:
-        extra = extracted[net] - estimated[net]
-        if extracted[net] <= 0 or extra < 0:
+    text = Path(netlist).read_text()
+    extracted = net_capacitance(text, list(WORDLINES), subckt="array")
+    estimated = net_capacitance((ROOT / SLICE).read_text(), list(WORDLINES))
+    lines = ["* wordline wire loads of the extracted array that the slice leaves out"]
+    for net, (cell, port, count) in WORDLINES.items():
+        drawn = count * net_capacitance(text, [port], subckt=cell)[port]
+        extra = extracted[net] - estimated[net] - drawn
+        if extracted[net] <= 0 or extra < -LOAD_TOLERANCE_FF:
             raise ModelError(f"{net}: {extracted[net]:.2f} fF extracted against "
-                             f"{estimated[net]:.2f} fF in {SLICE}")
-        lines.append(f"cextracted_{net} {net} vss {extra:.3f}f")
+                             f"{estimated[net]:.2f} fF in {SLICE} and {drawn:.2f} fF of its drawn cells")
+        lines.append(f"cextracted_{net} {net} vss {max(extra, 0.0):.3f}f")
     return "\n".join(lines) + "\n"
 
 

@@ -202,14 +202,18 @@ def test_missing_or_garbled_model_output_fails(text):
 
 
 ARRAY = """.subckt bitcell bl blb wl vdd vss
-C0 wl15 vss 9f
+C0 wl vss 1.5f
+C1 bl wl 0.5f
+.ends
+.subckt replica_cell rbl wl vdd vss
+C0 wl vss 1.0f
 .ends
 .subckt array bl15 blb15 wl14 wl15 rbl rwla rwlb vdd vss
-C0 wl15 vss 20f
+C0 wl15 vss 40f
 C1 bl15 wl15 1.5e-15
-C2 wl14 vss 7f
-C3 rwla vss 7.5f
-C4 vss rwlb 5.0f
+C2 wl14 vss 31f
+C3 rwla vss 37.8f
+C4 vss rwlb 29.8f
 C5 wl14 vss 0.25p
 .ends array
 """
@@ -219,15 +223,16 @@ def test_wordline_loads_are_the_extracted_excess(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(ARRAY)
     lines = model.wordline_loads(netlist).splitlines()
-    assert "cextracted_wl15 wl15 vss 16.500f" in lines
-    assert "cextracted_wl14 wl14 vss 252.000f" in lines
-    assert "cextracted_rwla rwla vss 2.500f" in lines
+    # the array's capacitance less the slice's 29.4 fF (27.8 fF) and its drawn cells' 2 fF (2 x 1 fF)
+    assert "cextracted_wl15 wl15 vss 10.100f" in lines
+    assert "cextracted_wl14 wl14 vss 249.600f" in lines
+    assert "cextracted_rwla rwla vss 8.000f" in lines
     assert "cextracted_rwlb rwlb vss 0.000f" in lines
 
 
 def test_extracted_wordline_below_the_estimate_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(ARRAY.replace("C4 vss rwlb 5.0f", "C4 vss rwlb 4.0f"))
+    netlist.write_text(ARRAY.replace("C4 vss rwlb 29.8f", "C4 vss rwlb 27.0f"))
     with pytest.raises(model.ModelError):
         model.wordline_loads(netlist)
 
@@ -258,7 +263,7 @@ def test_column_deck_takes_the_corner_netlist(tmp_path):
     lines = deck.splitlines()
     assert lines[1] == ".include /run/header.spice"
     assert lines[2] == f".include {netlist}"
-    assert "cextracted_wl15 wl15 vss 16.500f" in lines
+    assert "cextracted_wl15 wl15 vss 10.100f" in lines
     assert f".include {model.ROOT / 'benches/far_cell_column.sp'}" in lines
     assert any(line.startswith("wrdata column_lv.data") and "i(vprobe_rep)" in line for line in lines)
     assert deck.index("xprobe_cell") < deck.index(".tran")

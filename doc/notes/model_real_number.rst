@@ -36,12 +36,15 @@ and low-voltage mode at its vlv. Two probe cells in the same run, a data cell ho
 replica cell, have their wordline and bitlines held at the supply, and give the read currents.
 All timing comes from the read of word 15 after word 14.
 
-The slice's wordlines carry an estimated wire load of 5 fF each, while the extracted array gives
-31.2 fF on wl15 and on each replica wordline (the sum of its capacitors on the net). With the
-estimate alone the slice raised wl15 0.17 ns earlier than the macro in low-voltage mode at ss, and
-the model was 6.35% faster than the macro there. The bench therefore reads the array's capacitors
-from the corner's netlist and adds the difference to wl14, wl15, rwla and rwlb of the slice
-(26.2 fF each).
+The slice's wordlines first carried the wire estimate of the schematic array, 5 fF each, while
+the extracted array gives 31.2 fF on wl15 and on each replica wordline (the sum of its capacitors
+on the net). With the estimate alone the slice raised wl15 0.17 ns earlier than the macro in
+low-voltage mode at ss, and the model was 6.35% faster than the macro there. The slice now carries
+the extracted array's wire load less that of its own drawn cells (29.4 fF on each wordline and
+27.8 fF on each replica wordline), and its bitlines carry no estimate, because its 16 drawn cells
+already hold more than the array's 5.8 fF. The bench still reads the array's capacitors from the
+corner's netlist and adds to wl14, wl15, rwla and rwlb whatever the slice's load and its drawn
+cells leave out (under 0.3 fF at tt), so that a changed drawing reaches the model.
 
 ============  ===================================================================================
 Parameter     Measurement in the slice
@@ -70,7 +73,9 @@ Result
 ------
 
 ``signoff sim signoff/obeline_bank.toml model --corner CORNER``, one run per corner, with the
-wordline loads above. The model's parameters come from the slice (periphery schematic, bitcells
+slice's first wire estimate and the bench adding the array's excess (26.2 fF) to each rising
+wordline, which is the load that the slice now carries to within the 1.7 fF of its one drawn
+cell. The sign-off's own figures are in the results table of the README. The model's parameters come from the slice (periphery schematic, bitcells
 extracted, wordline wires from the extracted array), the transistor access from the macro
 (periphery schematic, array extracted). Fast mode runs at the corner's vdd and low-voltage mode at
 its vlv.
