@@ -6,7 +6,7 @@ CORNER ?= tt
 # a macro run holds about 3.3 GB, so six at a time fit in 24 GB with 4 GB to spare
 JOBS ?= 6
 
-.PHONY: all generate build layout pattern test pytest signoff results crossings clean
+.PHONY: all generate build layout pattern test pytest signoff results crossings plots window study clean
 
 all: build
 
@@ -50,6 +50,37 @@ results:
 # each block's shortest bench at the corners outside the locked set, two runs at a time; not in CI
 crossings: build layout
 	tools/crossings/run.sh
+
+# the datasheet's figures: access against supply and temperature at tt in both modes, and the
+# butterflies at every corner, two runs at a time; not in CI
+PLOTS := build/plots
+SIM := SIGNOFF_DIR=$(CURDIR) signoff sim $(CONFIG)
+
+plots: build layout
+	mkdir -p $(PLOTS)
+	$(SIM) read_fast --corner tt --at vdd=1.62,1.8,1.98 --at temp=-40,25,125 -j 2 --out $(PLOTS)/access_fast > $(PLOTS)/access_fast.log
+	$(SIM) read_lv --corner tt --at vlv=1.45,1.55,1.65 --at temp=-40,25,125 -j 2 --out $(PLOTS)/access_lv > $(PLOTS)/access_lv.log
+	$(SIM) rnm --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.45 --at temp=-40 --out $(PLOTS)/rnm > $(PLOTS)/rnm.log
+	$(SIM) hold --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.2 --at temp=125 --out $(PLOTS)/hold > $(PLOTS)/hold.log
+	$(PYTHON) tools/datasheet_plots.py $(PLOTS) doc/img
+	$(PYTHON) tools/plot_layout.py build/layout/bitcell.gds bitcell doc/img/bitcell.png 900
+	$(PYTHON) tools/plot_layout.py build/layout/array.gds array doc/img/array.png 1400
+
+# setup and hold of the pins at ss and ff in both modes: every pin changes shift ns ahead of the
+# next edge, at shifts near zero (setup) and near the period (hold); 48 macro runs, not in CI
+WINDOW := build/window
+WINDOW_SIM := SIGNOFF_DIR=$(CURDIR) signoff sim tools/window/window.toml
+
+window: build layout
+	mkdir -p $(WINDOW)
+	$(WINDOW_SIM) window_fast --corner ss,ff --at shift=0.3,0.15,0.1,0.05,0,-0.15,9.7,9.75,9.8,9.85,10,10.15 -j 2 --out $(WINDOW)/fast > $(WINDOW)/fast.log
+	$(WINDOW_SIM) window_lv --corner ss,ff --at shift=0.3,0.15,0.1,0.05,0,-0.15,19.7,19.75,19.8,19.85,20,20.15 -j 2 --out $(WINDOW)/lv > $(WINDOW)/lv.log
+	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast.log 10
+	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv.log 20
+
+# the resistive-bridge study of one column, three runs at a time; not in CI
+study:
+	$(PYTHON) study/bridge.py --out build/bridge/study
 
 clean:
 	rm -rf build

@@ -106,7 +106,11 @@ Results
 
 The figures below come from ``python3 study/bridge.py --out build/bridge/run2``, run on commit
 403c5eb (whose ip/ and far column slice the study used unchanged) on the schematic column, three
-runs at a time of one thread each. The 26 runs took 1398 s on three cores (64 minutes of CPU,
+runs at a time of one thread each. The slice then carried the schematic array's wire estimates of
+5 fF on each wordline and 7 fF on each bitline. It has since taken the extracted array's wordline
+loads (29.4 fF, 27.8 fF on the replica wordlines), and the study adds the extracted array's 5.8 fF
+to each bitline because its cells are schematics. The study has not been run again with these
+loads. The 26 runs took 1398 s on three cores (64 minutes of CPU,
 133 to 193 s a run). An earlier run of the same decks gave the same classes at every site. The
 run without a bridge shows no fault, and its smallest read differential is 98.6% of the supply.
 

@@ -121,12 +121,19 @@ configuration; ``tests/...`` is a pytest test.
      - moderate
      - The bridge study reads the other rows too and lists cross-column bridges as outside a
        one-column study.
-     - the bridge study, not built yet (pending).
+     - the bridge study (Resistive-bridge study, ``make study``), which reads rows 0 and 14 besides the
+       bridged row 15. A bitline-to-vss and a wordline-to-bitline bridge of 10 kohm or less spoiled
+       the reads of 1 in rows 0 and 14 (read destructive and weak read on other rows), and the
+       March C- controller caught both at word 0. Cross-column bridges are listed there as outside
+       the study.
    * - R15
      - Setup of 0.3 ns and hold of 0.2 ns cannot both hold in low-voltage mode.
      - moderate
      - Low-voltage budgets of 0.7 ns setup and 0.2 ns hold.
-     - the datasheet's measured setup and hold, not built yet (pending).
+     - ``make window`` (the window benches, every pin changing at every edge, at ss and ff): setup
+       0.10 ns in fast mode and 0.15 ns in low-voltage mode, within the budgets; hold 0.25 ns and
+       0.30 ns at ss, over the 0.2 ns budget. The datasheet gives the measured figures, and the
+       controller's flow takes the 0.3 ns hold as the budget of the macro's inputs.
    * - R16
      - At minimum size a 3-sigma sense offset is about 12% of 1.45 V and the read margin target needs
        155 mV nominal.

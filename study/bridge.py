@@ -112,8 +112,12 @@ def column_slice():
     registers = [f"xrd{bit} {'d' if bit == 15 else 'vss'} dclkn dclkp dr{bit} vdd vss dff_bank"
                  for bit in range(16)]
     wires = [f"cdr{bit} dr{bit} vss 3f" for bit in range(15)]
+    # The slice's drawn cells carry the bitlines' capacitance in the sign-off, but the study runs
+    # them as schematics, so the extracted array's bitline capacitance is added back.
+    bitlines = ["cbl_array bl vss 5.8f", "cblb_array blb vss 5.8f", "crbl_array rbl vss 5.9f"]
     return (text + "\n* other wordlines' gates of the other 15 columns\n" + "\n".join(added)
-            + "\n\n* data registers, one for this column\n" + "\n".join(registers + wires) + "\n")
+            + "\n\n* data registers, one for this column\n" + "\n".join(registers + wires)
+            + "\n\n* bitline wires of the extracted array\n" + "\n".join(bitlines) + "\n")
 
 
 def pwl(points):

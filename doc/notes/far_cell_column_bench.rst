@@ -20,7 +20,9 @@ control and decoder                    control, row_decoder, completion, the eig
                                        registers, the ce and we registers and the write clock gate
 other 15 columns                       their access gates on wl14 and wl15, and their gate loads on sae,
                                        preb and wen, as single devices of the same total width
-wires                                  the wire loads of the array, the columns and the top
+wires                                  the extracted array's capacitance on each wordline and replica
+                                       wordline less that of the slice's own drawn cells, and the
+                                       estimated wire loads of the columns and the top
 =====================================  =================================================================
 
 The last column holds the checkerboard, so rows 14 and 15 hold complementary bits. After the supply
@@ -81,3 +83,14 @@ schematic. The detector was reduced to 0.5/2.5 um, which moved pattern_fast at t
 A copy of pattern_lv at ss was killed by the kernel for lack of memory while the column bench ran
 three samples at a time beside it and other macro runs. Beside a macro run the column bench is run
 with ``-j 1``.
+
+The slice first carried the schematic array's wire estimates, 5 fF on each wordline and 7 fF on
+each bitline, after the array itself had been drawn and simulated from its extraction. The
+extraction holds 31.2 fF on each wordline and replica wordline and 5.8 fF on each bitline, so the
+slice raised its wordlines early (0.17 ns ahead of the macro in low-voltage mode at ss) and
+loaded its bitlines with about 7 fF more than the macro. The model bench showed it. The slice now
+takes 29.4 fF on each wordline and 27.8 fF on each replica wordline, the extraction less the
+slice's own drawn cells, and no estimate on the bitlines, whose 16 drawn cells already hold more
+than the array's 5.8 fF. With these loads ``signoff sim signoff/obeline_bank.toml BENCH --corner
+ss,sf`` gave mean minus 3 sigma of 12.87% (ss) and 13.38% (sf) for far_cell_fast with 25 samples,
+and 99.69% (ss) and 96.97% (sf) for far_cell_lv with 20 samples. No sample read a wrong bit.

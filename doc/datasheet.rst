@@ -1,0 +1,423 @@
+Obeline-Bank datasheet
+======================
+
+Obeline-Bank is a synchronous 16-word by 16-bit 6T SRAM macro on SKY130, built from the kit's
+nfet_01v8 and pfet_01v8 devices. Every access reads or writes a whole word in one clock cycle. A
+replica bitline times sense enable and the end of the wordline pulse, and the lv pin halves the
+replica's discharge and switches a delay into its path, so that reads in low-voltage mode keep a
+large bitline differential at the slow, cold corner. A March C- self-test controller with a test
+multiplexer on the macro's inputs is supplied as synthesisable SystemVerilog.
+
+Each figure below names the run that made it and the view that was simulated: the model (the
+real-number SystemVerilog model), the schematic (hand-written SPICE), or extracted (the drawn core,
+capacitance only). The macro benches simulate the periphery from its schematic and the array with
+its bitcell, replica, edge and tap cells from its extraction.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - The rising edge starts an access.
+   * - ce
+     - input
+     - Access enable, sampled at the rising edge. With ce low no register is clocked, no wordline
+       rises and q holds.
+   * - we
+     - input
+     - 1 writes, 0 reads. Sampled.
+   * - lv
+     - input
+     - 0 selects fast mode, 1 low-voltage mode. Changed only while ce is low for a whole cycle.
+   * - a0 to a3
+     - input
+     - Word address. Sampled.
+   * - d0 to d15
+     - input
+     - Write data. Sampled.
+   * - q0 to q15
+     - output
+     - Read data, held until the next read and unchanged by writes. Each drives 10 fF.
+   * - vdd, vss
+     - supply
+     - One supply for the whole macro.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - lv
+     - Supply
+     - Clock
+     - Temperature
+   * - fast
+     - 0
+     - 1.62 to 1.98 V
+     - up to 100 MHz
+     - -40 to 125 C
+   * - low-voltage
+     - 1
+     - 1.45 to 1.65 V
+     - up to 50 MHz
+     - -40 to 125 C
+
+The array holds its data down to 1.2 V with the clock stopped or ce low (hold margin below).
+
+Power-up and mode change
+------------------------
+
+ce must be held low for two rising clock edges after the supply is valid. The registers and latches
+come up in any state, and several wordlines can rise during the ramp, so the array's contents are
+undefined until written. The power_up bench ramps the supply over 20 ns with the clock running and
+no node given a start value, holds ce low for two edges, and then writes and reads back four words.
+
+lv may change only while ce is low for a whole cycle, at a supply that both modes accept (1.62 to
+1.65 V), or with the supply changed while ce is low. The mode_switch bench changes lv with ce low at
+ss and ff and reads before and after.
+
+Timing
+------
+
+Every input is sampled at the rising edge of clk. q is valid one access time after that edge and
+holds until the next read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fast mode
+     - Low-voltage mode
+     - Run
+   * - clock period, least
+     - 10 ns (100 MHz)
+     - 20 ns (50 MHz)
+     - the pattern benches run at these periods at every corner; shorter periods were not run
+   * - clock to q, worst
+     - 2.457 ns (ss, -40 C, 1.62 V)
+     - 5.001 ns (ss, -40 C, 1.45 V)
+     - access_fast and access_lv rows of the sign-off
+   * - clock to q, tt, 25 C
+     - 1.630 ns (1.8 V)
+     - 3.123 ns (1.55 V)
+     - ``make plots`` (read_fast and read_lv at tt)
+   * - setup of every input
+     - 0.10 ns
+     - 0.15 ns
+     - ``make window``, worse of ss and ff
+   * - hold of every input
+     - 0.25 ns
+     - 0.30 ns
+     - ``make window``, worse of ss and ff
+
+Setup and hold were found with the window benches (tools/window/window.toml), which run the macro
+(schematic periphery, extracted array) through writes and reads in which every pin changes at
+every edge, so that a wrong capture of ce, we, any address bit or any data bit gives a wrong word.
+The pins change a set time ahead of the next rising edge (setup) or after the last one (hold), at
+the 50% point of a 100 ps edge behind 1 kohm. Each figure is the shortest time tested that read
+back every word, and the next shorter time tested failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Corner
+     - Setup
+     - Fails at
+     - Hold
+     - Fails at
+   * - fast
+     - ss, -40 C, 1.62 V
+     - 0.10 ns
+     - 0.05 ns
+     - 0.25 ns
+     - 0.20 ns
+   * - fast
+     - ff, 125 C, 1.98 V
+     - 0.05 ns
+     - 0 ns
+     - 0.20 ns
+     - 0.15 ns
+   * - low-voltage
+     - ss, -40 C, 1.45 V
+     - 0.15 ns
+     - 0.10 ns
+     - 0.30 ns
+     - 0.25 ns
+   * - low-voltage
+     - ff, 125 C, 1.65 V
+     - 0.05 ns
+     - 0 ns
+     - 0.20 ns
+     - 0.15 ns
+
+The hold exceeds the plan's first budget of 0.2 ns at ss in both modes. The clock reaches the
+input registers through the clock buffer and the clock gates, while the pins reach them directly or
+through a predecoder, so the registers need the old value for a while after the edge.
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Current
+     - Run
+   * - 100 MHz, alternating reads and writes, tt, 1.8 V, 25 C
+     - 364.1 uA (limit 300 uA, missed)
+     - idd row of the sign-off (pattern_fast, schematic periphery, extracted array)
+   * - 100 MHz clock running, ce low, tt, 1.8 V, 25 C
+     - 19.5 uA
+     - idle_ua of ``signoff sim signoff/obeline_bank.toml power_up --corner tt`` (schematic
+       periphery, extracted array)
+
+The active current misses the specification's 0.3 mA. A read draws 82 uA more than a write, because
+every bitline still swings most of the supply before the wordline falls, and the column's read path
+(sense amplifier, output latch and completion) draws about 118 uA in a read cycle. The attempts to
+bring it down and their figures are recorded in the note on the supply current.
+
+Area
+----
+
+Only the core is drawn: the bitcell, the replica, edge and tap cells, and the array with its replica
+column, edge ring, tap row and replica wordline loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Source
+   * - bitcell pitch
+     - 5.62 um by 1.34 um (7.53 um2)
+     - the drawing script
+   * - array with replica column, edge ring and tap row
+     - 111.88 um by 26.08 um (2917.8 um2)
+     - array.area_um2 of ``signoff run signoff/core.toml``
+   * - self-test controller with test multiplexer (sky130hd cells)
+     - 3676 um2 of cells, 340 cells
+     - bist_flow (routed layout)
+
+The periphery (decoder, control, columns) is a schematic and has no drawn area.
+
+Results
+-------
+
+.. results: generated by tools/results_table.py; do not edit
+.. end of results
+
+Margins under mismatch
+----------------------
+
+Each margin row takes the mean minus 3 sigma over fixed-seed mismatch samples of every device of
+its bench. The sample counts are those of the results table: 50 for the read noise margin (1.45 V,
+-40 C, every corner), the write margin (1.45 V, ss and sf), the sense amplifier's offset (1.45 V,
+every corner) and the hold margin (1.2 V, 125 C, every corner, printed but not gating), 25 for the
+far cell's differential in fast mode and 20 in low-voltage mode (column bench, ss and sf). All
+margins are untrimmed.
+
+Real-number model
+-----------------
+
+model/obeline_bank_model.sv is a real-number SystemVerilog model with the macro's ports. It composes
+the read access from the stages of the read path, with a fast-mode and a low-voltage value of every
+parameter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Equation
+   * - replica, rwla to the detector's output
+     - t_rbl = T_WL_RISE / 2 + C_BL x DV_DET / (K x I_REP) + T_DET, with K = 4 in fast mode and 2 in
+       low-voltage mode
+   * - wordline to sense enable
+     - t_wl_sae = t_rbl - T_RWL_LEAD + T_STRETCH + T_DET_SAE
+   * - far bitline differential at sense enable
+     - dv = min(I_CELL x (t_wl_sae - T_WL_RISE / 2) / C_BL, VSUP)
+   * - clock to q
+     - t_access = T_CLK_WL + t_wl_sae + T_SAE_Q
+
+The model bench of the sign-off takes every parameter, at each corner, from runs of the far column
+slice (the last data column with the replica column, control, decoder and registers) in both modes,
+runs the model in Icarus, and runs read_fast and read_lv of the whole macro at the same corner. The
+row model_access holds the worse mode's error to 15%. At tt (``signoff sim
+signoff/obeline_bank.toml model --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast mode, vdd 1.8 V
+     - Low-voltage mode, vlv 1.55 V
+   * - clock to wordline (T_CLK_WL)
+     - 1.178 ns
+     - 1.534 ns
+   * - cell read current (I_CELL), bitline capacitance (C_BL)
+     - 187 uA, 22.5 fF
+     - 128 uA, 26.1 fF
+   * - lv stretch (T_STRETCH)
+     - none
+     - 0.822 ns
+   * - sense enable to q into 10 fF (T_SAE_Q)
+     - 0.361 ns
+     - 0.463 ns
+   * - access, model
+     - 1.643 ns
+     - 3.064 ns
+   * - access, transistors (schematic periphery, extracted array)
+     - 1.630 ns
+     - 3.123 ns
+   * - far bitline differential at sense enable, model
+     - 13.5% of the supply
+     - 100%
+
+The model's fast-mode differential reads lower than the slice's own (22.4% at tt), because rbl falls
+at about half the rate of its equation and the replica fires later than the model has it; the
+access time moves by about 20 ps.
+
+Self-test controller
+--------------------
+
+obeline_bist (rtl/) holds the March C- controller and a test multiplexer on the macro's ce, we, lv,
+a and d. The edge that takes start loads the data background and lv_mode, raises busy and switches
+lv, and ce stays low for one cycle. The elements up(w0), up(r0,w1), up(r1,w0), down(r0,w1),
+down(r1,w0) and down(r0) follow with one access a cycle, where 0 is the background and 1 its
+inverse, and each read is compared at the next rising edge. done rises 162 cycles after the edge
+that takes start (160 accesses, 1.62 us at 100 MHz). fail, fail_addr (the first failing word) and
+fail_element (its element, 0 to 5 in the order above) are then final and hold until the next
+start. After reset (rst_n, asynchronous, active low) every output is 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 55
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - the macro's clock; asynchronous reset, active low
+   * - ce, we, lv, a, d
+     - input
+     - the chip's access, passed to the macro while no test runs
+   * - start, lv_mode, background
+     - input
+     - a one-cycle start pulse, the mode of the test, the data background
+   * - busy, done, fail, fail_addr, fail_element
+     - output
+     - the test's state and its first miscompare
+   * - macro_ce, macro_we, macro_lv, macro_a, macro_d
+     - output
+     - to the macro's inputs
+   * - macro_q
+     - input
+     - from the macro's q
+
+When lv_mode differs from the chip's lv, the chip must hold ce low at the edge that takes start
+and at the first edge after done rises, so that lv changes only with ce low.
+
+The testbench (benches/bist/) runs obeline_bist against the real-number model in Icarus, fault-free
+and with faults injected into the model's array: stuck-at cells, cells that cannot rise or fall,
+coupling faults between two words and a read that flips its cell. Each is flagged at the word and
+element that March C- predicts (the bist_bench rows in the results table). A cell that flips after
+returning the right value on its last read is outside what March C- detects, and the bench expects
+it to pass.
+
+The stock OpenROAD flow on sky130hd at 100 MHz, with q at 4.0 ns after clk and the macro's measured
+setup and hold as the budgets of its inputs, gives the figures below (routed layout, OpenRCX
+parasitics, 5% derate, the bist_flow bench of the sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area of cells without fill and taps (utilization)
+     - 3676 um2 (54%)
+   * - cells without fill and taps (registers)
+     - 340 (44)
+   * - routing DRC, KLayout DRC and antenna violations
+     - 0
+   * - setup slack, fast mode, ss 100 C 1.60 V Liberty
+     - 2.443 ns
+   * - hold slack, fast mode, ff -40 C 1.95 V Liberty
+     - 0.202 ns
+   * - setup and hold slack, low-voltage mode at 50 MHz
+     - 3.587 ns (ss -40 C 1.44 V), 0.260 ns (ff -40 C 1.65 V)
+
+Resistive bridges
+-----------------
+
+The resistive-bridge study (doc/bridge_study.rst) bridges one cell of the far column on the
+schematic at tt, 1.45 V and -40 C in low-voltage mode, at five sites from 1 kohm to 10 Mohm. Every
+fault appeared at 1 kohm or 10 kohm and none at 100 kohm or more, where the smallest read
+differential of the column stayed at 43% of the supply. The March C- controller, run against a
+behavioural memory that replays each case's behaviour, caught every case with a fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Site
+     - Fault classes
+     - Largest resistance with a fault
+   * - q to qb
+     - no store, weak read of the stateless cell
+     - 10 kohm
+   * - q to vdd
+     - stuck-at 1
+     - 1 kohm
+   * - q to vss
+     - stuck-at 0
+     - 10 kohm
+   * - bl to vss
+     - read destructive, weak read, on the bridged cell and on other rows
+     - 10 kohm
+   * - wordline to bl
+     - transition fault down (1 kohm), read destructive and weak read on other rows
+     - 10 kohm
+
+Figures
+-------
+
+The figures below are drawn by ``make plots`` (tools/datasheet_plots.py) from runs of the
+sign-off's own benches: read_fast and read_lv at tt over supply and temperature, and rnm and hold
+at every corner without mismatch. All are schematic periphery with the extracted array or cell.
+
+.. image:: img/access_fast.png
+
+.. image:: img/access_lv.png
+
+.. image:: img/butterfly_read.png
+
+.. image:: img/butterfly_hold.png
+
+.. image:: img/bitcell.png
+
+.. image:: img/array.png
+
+Not covered
+-----------
+
+- The periphery (decoder, control, columns and their wiring) is not drawn, so no row runs on an
+  extracted periphery, and the macro has no total area.
+- The supply current misses its limit (above).
+- Noise is not simulated, as ngspice's devices are silent in transient. The margins stand for it.
+- Mismatch covers the bitcell, the sense amplifier and the far column's cells and sense amplifier.
+  The control and the replica column run without mismatch.
+- Setup and hold were found at ss and ff only, in steps of 0.05 ns (fast mode) and 0.05 to 0.15 ns
+  (low-voltage mode), with every input switching together.
+- The bridge study covers one cell of one column at one corner, sites on q's side only, and no
+  bridge between cells of two columns.
+- The controller's layout was routed and checked for routing DRC and antennas. It had no
+  front-end DRC and no LVS.

@@ -108,8 +108,9 @@ extraction (capacitance only).
 
 The sign-off tool `signoff` must be installed; the project's sign-off is its verdict, and only
 `SIGNOFF PASS` on the last line is signed off (`SIGNOFF OPEN` means that every failing item is on
-the list in signoff/pending). ngspice, Magic, Netgen, Python 3 with numpy, scipy, pytest and
-klayout, and the SKY130 kit under $PDK_ROOT are needed too.
+the list in signoff/pending). ngspice, Magic, Netgen, Icarus Verilog, Yosys (with read_slang),
+OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Python 3 with numpy, scipy, pytest and klayout,
+and the SKY130 kit under $PDK_ROOT are needed too.
 
 Run the checkerboard pattern at the typical corner and print its figures:
 
@@ -140,18 +141,31 @@ records its results.
 generators (tools/make_array.py, obeline/sequence.py); both are committed, and the sign-off checks
 that they equal freshly built copies.
 
-`make results RUN_LABEL='...'` writes the results table above from the last sign-off run's
-build/signoff/obeline_bank/spec/values.csv and the status of each row in its report.json, naming
-that run by the label.
+`make results RUN_LABEL='...'` writes the results tables of this README and of the datasheet
+(doc/datasheet.rst) from the last sign-off run's build/signoff/obeline_bank/spec/values.csv and the
+status of each row in its report.json, naming that run by the label.
+
+`make plots` runs the read benches over supply and temperature at tt and the butterflies at every
+corner, and draws the datasheet's figures into doc/img/ (tools/datasheet_plots.py, with
+tools/plot.py, which renders a plot through KLayout). `make window` finds the setup and hold of the
+pins at ss and ff in both modes from the window benches of tools/window/window.toml. Neither is part
+of CI; the datasheet records their results.
+
+`make study` runs the resistive-bridge study of one column (study/bridge.py, about 23 minutes on
+three cores), which gates nothing; doc/bridge_study.rst records its results.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | ip/ | one block a file, hand-written SPICE; ip/array.sp is generated |
-| benches/ | ngspice decks, one for each bench of the sign-off configuration; benches/stimulus/ is generated |
-| obeline/ | measurements run after the decks (butterflies, write margin, pattern checker) and the stimulus writer |
-| tools/ | the array generator, the core's drawing and picture scripts, and the results table writer |
+| benches/ | ngspice decks, one for each bench of the sign-off configuration, and the window benches; benches/stimulus/ is generated; benches/bist/ holds the controller's testbench |
+| obeline/ | measurements run after the decks (butterflies, write margin, pattern checker, setup and hold window), the stimulus writer, the model's bench, the controller's bench and flow figures, and the bridge classifier |
+| tools/ | the array generator, the core's drawing and picture scripts, the datasheet's plots, the results table writer, and the configurations of the crossings and the window runs |
 | tests/ | pytest tests of the measurements; tests/cases holds their inputs |
 | signoff/ | sign-off configurations (the macro's and the drawn core's), the locked limits and the list of open items |
-| doc/ | design review, notes on design failures and on the core's layout, pictures of the layout |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the March C- self-test controller and the test multiplexer (obeline_bist), SystemVerilog |
+| flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
+| study/ | the resistive-bridge study of one column |
+| doc/ | datasheet, design review, bridge study, notes on design failures, pictures |
