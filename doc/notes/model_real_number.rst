@@ -66,8 +66,8 @@ The model then runs in Icarus (model/obeline_bank_model_tb.sv) with those parame
 14 are written with complementary data and read alternately in fast mode at 100 MHz, then in
 low-voltage mode at 50 MHz after a cycle with ce low. The bench times the model's q from the clock
 edge, and runs read_fast and read_lv of the whole macro (periphery schematic, array extracted) at
-the same corner from a power-up start. access_err_pct is the worse of the two modes'
-|model - transistor| / transistor.
+the same corner from a power-up start. access_err_pct is the larger of the two modes'
+errors, each the magnitude of (model - transistor) / transistor.
 
 Result
 ------
