@@ -6,6 +6,10 @@ CORNER ?= tt
 # a macro run holds about 3.3 GB, so six at a time fit in 24 GB with 4 GB to spare
 JOBS ?= 6
 
+# ngspice's memory on transparent huge pages: several macro runs at a time spend most of their
+# time on page misses otherwise (doc/notes/cpu_time.rst); the results are the same to the bit
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all generate build layout pattern test pytest signoff results crossings plots window study clean
 
 all: build

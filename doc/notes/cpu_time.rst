@@ -100,3 +100,91 @@ first run the time-outs of the bench entries were set from its times: 12 minutes
 benches, 8 for mode_switch and power_up, 5 for the read, stretch and heavy-load benches, 3 for the
 far column benches and 2 for the cell benches (under 3 s a run). The second run, which the README's
 results table names, used them.
+
+Sign-off run with the model and the controller
+----------------------------------------------
+
+Failure
+~~~~~~~
+
+``.ci/run`` on a clean clone of commit 3d927fd, which adds the model bench, the controller's bench
+and flow and the window benches (not in CI), took 48 min 28 s of wall time on 8 cores, over the
+budget of 40 minutes. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro with only
+idd failing, as on the pending list. The sign-off of the macro's rows took 2613 s and its faults
+262 s. The wall time of each run in it:
+
+=============  =========================  =============  ==================
+Bench          Runs                       Each run       Sum of the runs
+=============  =========================  =============  ==================
+pattern_fast   5 corners                  478 to 543 s   43.0 min
+pattern_lv     5 corners                  496 to 575 s   44.2 min
+read_fast      5 corners, -40 and 125 C   128 to 162 s   24.7 min
+read_lv        5 corners, -40 and 125 C   119 to 178 s   24.6 min
+model          5 corners                  359 to 393 s   31.2 min
+power_up       5 corners                  214 to 236 s   18.7 min
+stretch        5 corners, both modes      132 to 209 s   12.7 min
+mode_switch    ss and ff                  215 to 243 s   7.6 min
+heavy_load     tt                         135 s          2.3 min
+far_cell_fast  ss and sf, 25 samples      14 to 22 s     13.9 min
+far_cell_lv    ss and sf, 20 samples      22 to 26 s     16.0 min
+bist_flow      once                       166 s          2.8 min
+cell benches   rnm, write_margin,         1 to 4 s       16.9 min
+               sa_offset, hold
+=============  =========================  =============  ==================
+
+The runs add up to 258 minutes, which six at a time need 43 minutes. Every macro run took about
+half as long again as in the sign-off of commit 0bc7bd2 on an earlier machine, although the decks
+of the pattern and read benches had not changed since.
+
+Cause
+~~~~~
+
+Several macro runs at a time slow each other far more than their count explains. Copies of the
+read_fast deck of that sign-off (tt, -40 C, 1.62 V), run with ngspice and the sign-off's start
+file, took 93.0 s alone (``rusage all``: 13.5 s expanding the netlist, 78.2 s of transient, 6124
+iterations for 1148 accepted points) and 186.5 s each with four at once (47.7 s and 136.8 s). Each
+macro run holds 3.1 GB (the far column slice 0.8 GB), since the kit's models are copied into every
+device, and each iteration reads the models of every device. The likely cause, which attempt 10
+below supports but no counter measured, is that with pages of 4 kB such runs miss the address
+translation caches on most of those reads, and that their page walks share the memory.
+
+Attempts
+~~~~~~~~
+
+Each attempt is one copy of a deck of that sign-off run with one change, four at a time on an
+otherwise idle machine, with the figures of ``python3 -m obeline.pattern`` on its output.
+
+===  ===========================================  =========  ===================================================
+No.  Change                                       Wall time  Figures
+===  ===========================================  =========  ===================================================
+-    pattern_fast at tt as run                    353.0 s,   errors 0, 1.6290 ns, dv_far_pct 23.50, 364.10 uA
+                                                  384.6 s
+1    maximum step 200 ps                          337.1 s    errors 0, 1.6313 ns, 23.61, 364.13 uA
+2    maximum step 400 ps                          284.5 s    errors 6, write_q_moves 6: the power-up start fails
+3    reltol 2e-3                                  274.1 s    errors 0, 1.6703 ns, 29.73, 365.68 uA
+4    trtol 10                                     332.6 s    errors 0, 1.6970 ns, 26.90, 366.59 uA
+5    abstol 1e-10                                 365.3 s    errors 0, 1.6314 ns, 23.62, 364.21 uA
+6    method gear                                  stopped    slower than every other run, stopped unfinished
+                                                             after 7 minutes
+-    read_fast at tt, -40 C as run                186.5 s    1.6719 ns, dv_far_pct 25.96, errors 0
+7    vntol 1e-4                                   187.3 s    1.6727 ns, 26.10 (5990 iterations)
+8    vntol 1e-5                                   194.6 s    1.6724 ns, 25.92
+9    bypass off                                   216.0 s    1.6720 ns, 26.01
+10   glibc's malloc on transparent huge pages     101.7 to   1.6719 ns, 25.96, errors 0: the waveforms equal
+     (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``)  114.1 s    those of the run as it was, byte for byte
+===  ===========================================  =========  ===================================================
+
+The looser tolerances (attempts 3 and 4) move the access time by 2.5% and 4% and the differential by
+3 to 6 points of the supply, and the longer steps (attempts 1 and 2) gain little or break the
+power-up start, so the decks keep their settings. Most of the time goes to the edges of the
+accesses, where the transient takes about five iterations a point, and not to the quiet parts of the
+cycles. Attempt 10 changes no figure and takes 40% off each run with four at a time; alone it took
+91.3 s against 93.0 s, since one run alone has the page walks to itself.
+
+Fix
+~~~
+
+The Makefile exports ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1`` (where the environment does not set
+it already) for every command that it runs, so that each ngspice run of the sign-off asks the kernel
+for huge pages. The machine's transparent huge pages are in madvise mode, which honours that
+request; on a machine where they are off, the runs are as slow as before and the results the same.

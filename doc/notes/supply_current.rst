@@ -213,4 +213,16 @@ column (sense amplifier, output latch and completion, 118 uA in read cycles), a 
 wordline stop taken from rbl itself rather than from the detector, and the replica column. Each is a
 change to the timing path that must be run again over every corner and under mismatch, and none was
 made here. Attempts 11 to 13 show that resizing the drivers for their loads gives a few uA at most.
+An upper bound from the split above shows how far the three would have to go. idd_ua is the mean of
+the read and write cycles, so each uA saved in the reads alone lowers it by half a uA. With the read
+swing cut from the whole supply to the 23% at sae, the precharge of the reads would fall from
+74.9 uA to about 20 uA (27 uA off idd_ua); halving the column's read path would take 59 uA from
+the reads (30 uA off idd_ua); halving the replica column would take about 14 uA off both. Together
+they give about 71 uA against the 65 uA needed, so the limit is met only if all three reach those
+figures at once, and none of them can be had by resizing: the read swing needs a wordline that
+falls within the two gates of the sae path (attempts 9 and 10 show that the stops after the
+detector do not), and the read path needs a completion scheme without a done gate in every column.
+That is a new design of the control and column blocks, to be run again at every corner and under
+mismatch.
+
 The row stays on the list in signoff/pending with its best figure, 364.10 uA.
