@@ -74,10 +74,11 @@ configuration; ``tests/...`` is a pytest test.
      - The decks set their maximum step and save only what they measure. The solver runs KLU with
        device bypass. The planted fault aims at a row judged at tt alone.
      - CI's run time; doc/notes/cpu_time.rst records each macro transient and splits two of them
-       into netlist, operating point and transient. With the power-up start (R19) the sign-off run
-       of .ci/run on a clean clone took 34 min 6 s on 8 cores, and 29 min 20 s in a second run. The
-       pattern benches still miss their budget of one core, and one read run missed its budget in
-       the first run; both stand in signoff/pending.
+       into netlist, operating point and transient. With the power-up start (R19), the model and
+       the controller added, and ngspice's memory on huge pages, the sign-off run of .ci/run on a
+       clean clone of commit 5e112fc took 35 min 10 s on 8 cores. Every read run met its budget
+       there. The pattern benches still miss their budget of one core and stand in
+       signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.

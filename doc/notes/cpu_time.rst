@@ -98,8 +98,7 @@ took 124 s in the first run, over the budget of 2 minutes, and every read run st
 the second. Netlist expansion took about 40 s a run when it was last measured (above). After the
 first run the time-outs of the bench entries were set from its times: 12 minutes for the pattern
 benches, 8 for mode_switch and power_up, 5 for the read, stretch and heavy-load benches, 3 for the
-far column benches and 2 for the cell benches (under 3 s a run). The second run, which the README's
-results table names, used them.
+far column benches and 2 for the cell benches (under 3 s a run). The second run used them.
 
 Sign-off run with the model and the controller
 ----------------------------------------------
@@ -188,3 +187,37 @@ The Makefile exports ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1`` (where the enviro
 it already) for every command that it runs, so that each ngspice run of the sign-off asks the kernel
 for huge pages. The machine's transparent huge pages are in madvise mode, which honours that
 request; on a machine where they are off, the runs are as slow as before and the results the same.
+
+Result
+~~~~~~
+
+``.ci/run`` on a clean clone of commit 5e112fc, which changes only the Makefile's export and the
+documents of the run above, with an empty HOME, took 35 min 10 s of wall time on 8 cores, within the budget of 40
+minutes and over the specification's aim of 30. It ended SIGNOFF PASS for the core and SIGNOFF OPEN
+for the macro with only idd failing; the README's results table gives its figures. The sign-off of
+the macro's rows took 1875 s and its faults 203 s. The runs added up to 185 minutes, against 258:
+
+=============  =========================  =============  ==================  ========
+Bench          Runs                       Each run       Sum of the runs     Budget
+=============  =========================  =============  ==================  ========
+pattern_fast   5 corners                  329 to 374 s   29.7 min            4 min
+pattern_lv     5 corners                  299 to 390 s   28.8 min            4 min
+read_fast      5 corners, -40 and 125 C   62 to 105 s    14.4 min            2 min
+read_lv        5 corners, -40 and 125 C   77 to 119 s    16.6 min            2 min
+model          5 corners                  274 to 301 s   24.1 min
+power_up       5 corners                  160 to 205 s   15.0 min
+stretch        5 corners, both modes      130 to 145 s   11.5 min
+mode_switch    ss and ff                  135 to 152 s   4.8 min
+heavy_load     tt                         102 s          1.7 min
+far_cell_fast  ss and sf, 25 samples      6 to 17 s      9.3 min
+far_cell_lv    ss and sf, 20 samples      18 to 23 s     13.8 min
+bist_flow      once                       160 s          2.7 min
+cell benches   rnm, write_margin,         0 to 2 s       12.8 min
+               sa_offset, hold
+=============  =========================  =============  ==================  ========
+
+Every read run met the budget of 2 minutes. pattern_fast and pattern_lv still miss their 4 minutes
+by up to 56% and 63%, and stay on the list in signoff/pending. Alone, with huge pages and no other
+run on the machine, pattern_fast at tt took 278 s (``make pattern``, the same tree), so a pattern
+run misses 4 minutes even with a core and the memory to itself. The README's results table names
+this run.
