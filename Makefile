@@ -77,8 +77,8 @@ WINDOW_SIM := SIGNOFF_DIR=$(CURDIR) signoff sim tools/window/window.toml
 
 window: build layout
 	mkdir -p $(WINDOW)
-	$(WINDOW_SIM) window_fast --corner ss,ff --at shift=0.3,0.15,0.1,0.05,0,-0.15,9.7,9.75,9.8,9.85,10,10.15 -j 2 --out $(WINDOW)/fast > $(WINDOW)/fast.log
-	$(WINDOW_SIM) window_lv --corner ss,ff --at shift=0.3,0.15,0.1,0.05,0,-0.15,19.7,19.75,19.8,19.85,20,20.15 -j 2 --out $(WINDOW)/lv > $(WINDOW)/lv.log
+	$(WINDOW_SIM) window_fast --corner ss,ff --at shift=0.3,0.25,0.2,0.15,0.1,0.05,9.8,9.85,9.9,9.95 -j 2 --out $(WINDOW)/fast > $(WINDOW)/fast.log
+	$(WINDOW_SIM) window_lv --corner ss,ff --at shift=0.7,0.5,0.4,0.3,0.2,0.1,19.8,19.85,19.9,19.95 -j 2 --out $(WINDOW)/lv > $(WINDOW)/lv.log
 	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast.log 10
 	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv.log 20
 

@@ -111,12 +111,12 @@ holds until the next read.
      - 3.123 ns (1.55 V)
      - ``make plots`` (read_fast and read_lv at tt)
    * - setup of every input
-     - 0.10 ns
-     - 0.15 ns
+     - 0.30 ns
+     - 0.50 ns
      - ``make window``, worse of ss and ff
    * - hold of every input
-     - 0.25 ns
-     - 0.30 ns
+     - 0.15 ns
+     - 0.20 ns
      - ``make window``, worse of ss and ff
 
 Setup and hold were found with the window benches (tools/window/window.toml), which run the macro
@@ -137,32 +137,33 @@ back every word, and the next shorter time tested failed.
      - Fails at
    * - fast
      - ss, -40 C, 1.62 V
-     - 0.10 ns
-     - 0.05 ns
-     - 0.25 ns
-     - 0.20 ns
-   * - fast
-     - ff, 125 C, 1.98 V
-     - 0.05 ns
-     - 0 ns
-     - 0.20 ns
-     - 0.15 ns
-   * - low-voltage
-     - ss, -40 C, 1.45 V
-     - 0.15 ns
-     - 0.10 ns
      - 0.30 ns
      - 0.25 ns
-   * - low-voltage
-     - ff, 125 C, 1.65 V
+     - 0.15 ns
+     - 0.10 ns
+   * - fast
+     - ff, 125 C, 1.98 V
+     - 0.10 ns
      - 0.05 ns
-     - 0 ns
+     - 0.10 ns
+     - 0.05 ns
+   * - low-voltage
+     - ss, -40 C, 1.45 V
+     - 0.50 ns
+     - 0.40 ns
      - 0.20 ns
      - 0.15 ns
+   * - low-voltage
+     - ff, 125 C, 1.65 V
+     - 0.20 ns
+     - 0.10 ns
+     - 0.10 ns
+     - 0.05 ns
 
-The hold exceeds the plan's first budget of 0.2 ns at ss in both modes. The clock reaches the
-input registers through the clock buffer and the clock gates, while the pins reach them directly or
-through a predecoder, so the registers need the old value for a while after the edge.
+The clock reaches the input registers through the clock buffer and the clock gates, while the pins
+reach them directly or through a predecoder. The input inverter of every register has a long
+channel, which delays the pin behind the closing of the master, so that the hold stays within
+0.2 ns at ss. The same delay sets the setup at ss.
 
 Supply current
 --------------
@@ -653,7 +654,7 @@ Not covered
 - Noise is not simulated, as ngspice's devices are silent in transient. The margins stand for it.
 - Mismatch covers the bitcell, the sense amplifier and the far column's cells and sense amplifier.
   The control and the replica column run without mismatch.
-- Setup and hold were found at ss and ff only, in steps of 0.05 ns (fast mode) and 0.05 to 0.15 ns
+- Setup and hold were found at ss and ff only, in steps of 0.05 ns (fast mode) and 0.05 to 0.2 ns
   (low-voltage mode), with every input switching together.
 - The bridge study covers one cell of one column at one corner, sites on q's side only, and no
   bridge between cells of two columns.

@@ -132,9 +132,11 @@ configuration; ``tests/...`` is a pytest test.
      - moderate
      - Low-voltage budgets of 0.7 ns setup and 0.2 ns hold.
      - ``make window`` (the window benches, every pin changing at every edge, at ss and ff): setup
-       0.10 ns in fast mode and 0.15 ns in low-voltage mode, within the budgets; hold 0.25 ns and
-       0.30 ns at ss, over the 0.2 ns budget. The datasheet gives the measured figures, and the
-       controller's flow takes the 0.3 ns hold as the budget of the macro's inputs.
+       0.30 ns in fast mode and 0.50 ns in low-voltage mode, hold 0.15 ns and 0.20 ns, all at ss
+       and within the budgets, after the input inverter of every register was given a long channel
+       (the input hold note of the design notes). The datasheet gives the measured figures; the
+       controller's flow keeps 0.3 ns as the hold budget of the macro's inputs, above the measured
+       0.20 ns.
    * - R16
      - At minimum size a 3-sigma sense offset is about 12% of 1.45 V and the read margin target needs
        155 mV nominal.
