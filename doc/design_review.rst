@@ -76,9 +76,9 @@ configuration; ``tests/...`` is a pytest test.
      - CI's run time; doc/notes/cpu_time.rst records each macro transient and splits two of them
        into netlist, operating point and transient. With the power-up start (R19), the model and
        the controller added, and ngspice's memory on huge pages, the sign-off run of .ci/run on a
-       clean clone of commit 5e112fc took 35 min 10 s on 8 cores. Every read run met its budget
-       there. The pattern benches still miss their budget of one core and stand in
-       signoff/pending.
+       clean clone of commit 75ef91c took 28 min 35 s on 8 cores. Every read run met its budget
+       there. The pattern benches, at 238 to 295 s a run, miss their budget of 4 minutes of one
+       core in nine runs of ten and stand in signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.
@@ -194,8 +194,10 @@ configuration; ``tests/...`` is a pytest test.
        register clocks, enable tapers, isolation control and short-circuit current.
      - serious
      - Cuts at each load, measured first by splitting the supply by block.
-     - idd, still missed: 364.1 uA at tt after thirteen recorded attempts, listed in signoff/pending;
-       the measured split and the attempts in doc/notes/supply_current.rst.
+     - idd, still missed: 365.6 uA at tt in the sign-off run of commit 75ef91c (364.1 uA before the
+       long input inverters) after thirteen recorded attempts, listed in signoff/pending; the
+       measured split, the attempts and the comparison with the plan's energy budget in
+       doc/notes/supply_current.rst.
    * - R22
      - Power-up was never shown: the predecoded address registers are not one-hot at power-up, so
        several wordlines can rise, and with the clock running a spurious access can swallow the

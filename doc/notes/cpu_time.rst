@@ -219,5 +219,38 @@ cell benches   rnm, write_margin,         0 to 2 s       12.8 min
 Every read run met the budget of 2 minutes. pattern_fast and pattern_lv still miss their 4 minutes
 by up to 56% and 63%, and stay on the list in signoff/pending. Alone, with huge pages and no other
 run on the machine, pattern_fast at tt took 278 s (``make pattern``, the same tree), so a pattern
-run misses 4 minutes even with a core and the memory to itself. The README's results table names
-this run.
+run misses 4 minutes even with a core and the memory to itself.
+
+Sign-off run with the long input inverters
+------------------------------------------
+
+``.ci/run`` on a clean clone of commit 75ef91c, which gives the input inverter of every register a
+long channel (the input hold note), with an empty HOME and no other run on the machine, took
+28 min 35 s of wall time on 8 cores, within the budget of 40 minutes and the specification's aim of
+30. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro with only idd failing. The
+sign-off of the macro's rows took 1469 s and its faults 221 s. Each figure below is the wall time of
+a run, from its command file to its last output (for the model and the flow, from the first file of
+its folder to the last). The runs added up to 145 minutes:
+
+=============  =========================  =============  ==================  ========
+Bench          Runs                       Each run       Sum of the runs     Budget
+=============  =========================  =============  ==================  ========
+pattern_fast   5 corners                  238 to 274 s   21.6 min            4 min
+pattern_lv     5 corners                  271 to 295 s   23.6 min            4 min
+read_fast      5 corners, -40 and 125 C   65 to 82 s     12.1 min            2 min
+read_lv        5 corners, -40 and 125 C   72 to 85 s     13.2 min            2 min
+model          5 corners                  171 to 192 s   15.4 min
+power_up       5 corners                  136 to 149 s   11.7 min
+stretch        5 corners, both modes      91 to 102 s    8.0 min
+mode_switch    ss and ff                  146 to 154 s   5.0 min
+heavy_load     tt                         77 s           1.3 min
+far_cell_fast  ss and sf, 25 samples      9 to 17 s      9.1 min
+far_cell_lv    ss and sf, 20 samples      12 to 22 s     11.2 min
+bist_flow      once                       91 s           1.5 min
+cell benches   rnm, write_margin,         0 to 2 s       11.1 min
+               sa_offset, hold
+=============  =========================  =============  ==================  ========
+
+Every read run met its budget of 2 minutes. One pattern_fast run (238 s) met 4 minutes and the
+other four missed it by up to 14%; every pattern_lv run missed it, by up to 23%. Both stay on the
+list in signoff/pending. The README's results table names this run.

@@ -225,4 +225,36 @@ detector do not), and the read path needs a completion scheme without a done gat
 That is a new design of the control and column blocks, to be run again at every corner and under
 mismatch.
 
-The row stays on the list in signoff/pending with its best figure, 364.10 uA.
+Against the plan's energy budget
+--------------------------------
+
+The plan budgets 3.6 pJ a cycle (200 uA at 1.8 V and 100 MHz) and the limit allows 5.4 pJ. The
+split above, grouped as the plan groups its budget and averaged over read and write cycles as
+idd_ua is, gives (1 uA is 0.018 pJ a cycle):
+
+=====================================================  ==========  ==========  =======
+Group                                                  Plan        Split       Split
+=====================================================  ==========  ==========  =======
+clock and registers (clock buffer, go, every bank)     0.8 pJ      1.56 pJ     86.7 uA
+decoder and control (tapers, replica, row decoder)     0.5 pJ      2.40 pJ     133.1 uA
+bitlines (precharge and array)                         1.2 pJ      1.36 pJ     75.6 uA
+sense amplifiers with the isolation driver             0.3 pJ      0.57 pJ     31.8 uA
+outputs (output latches, done gates, completion)       0.5 pJ      0.69 pJ     38.5 uA
+=====================================================  ==========  ==========  =======
+
+The bitlines are within 15% of their budget, and the read swing, which the cell sets (above), leaves
+them little to give. The control block draws nearly five times its share. Its largest parts are
+the global enables, each a net of 35 fF to 100 fF that swings the whole supply once an access
+(sae, preb, wen, isolate and wlen with their tapers), and the replica column, whose two wordlines
+carry a data wordline's drawn load each and fire on writes as well as reads. Neither was in the
+plan's estimate. Cuts that stay within the periphery, such as timing the write's wordline from a
+delay chain so that the replica fires on reads only (about 14 uA by the split) or taking sae out of
+the sense output stage so that its driver can shrink (about 9 uA), add up to about 30 uA by the
+split, half of what the limit needs. None of them was run.
+
+The long input inverters of the registers (the input hold note) raised idd_ua to 365.64 uA
+(``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on a clean clone of the commit
+that adds them, schematic periphery, extracted array, errors 0, dv_far_pct 23.39%).
+
+The row stays on the list in signoff/pending with its best figure, 364.10 uA, before the long input
+inverters.
