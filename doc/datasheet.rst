@@ -108,8 +108,8 @@ holds until the next read.
      - access_fast and access_lv rows of the sign-off
    * - clock to q, tt, 25 C
      - 1.630 ns (1.8 V)
-     - 3.123 ns (1.55 V)
-     - ``make plots`` (read_fast and read_lv at tt)
+     - 3.131 ns (1.55 V)
+     - ``make plots`` on commit 75ef91c (read_fast and read_lv at tt)
    * - setup of every input
      - 0.30 ns
      - 0.50 ns
@@ -491,8 +491,8 @@ parameter:
 The model bench of the sign-off takes every parameter, at each corner, from runs of the far column
 slice (the last data column with the replica column, control, decoder and registers) in both modes,
 runs the model in Icarus, and runs read_fast and read_lv of the whole macro at the same corner. The
-row model_access holds the worse mode's error to 15%. At tt (``signoff sim
-signoff/obeline_bank.toml model --corner tt``):
+row model_access holds the worse mode's error to 15%. At tt (the model bench's run at tt in the
+sign-off run of commit 75ef91c):
 
 .. list-table::
    :header-rows: 1
@@ -517,9 +517,9 @@ signoff/obeline_bank.toml model --corner tt``):
      - 3.064 ns
    * - access, transistors (schematic periphery, extracted array)
      - 1.630 ns
-     - 3.123 ns
+     - 3.131 ns
    * - far bitline differential at sense enable, model
-     - 13.5% of the supply
+     - 13.4% of the supply
      - 100%
 
 The model's fast-mode differential reads lower than the slice's own (22.4% at tt), because rbl falls
@@ -630,9 +630,10 @@ behavioural memory that replays each case's behaviour, caught every case with a 
 Figures
 -------
 
-The figures below are drawn by ``make plots`` (tools/datasheet_plots.py) from runs of the
-sign-off's own benches: read_fast and read_lv at tt over supply and temperature, and rnm and hold
-at every corner without mismatch. All are schematic periphery with the extracted array or cell.
+The figures below are drawn by ``make plots`` on commit 75ef91c (tools/datasheet_plots.py) from
+runs of the sign-off's own benches: read_fast and read_lv at tt over supply and temperature, and rnm
+and hold at every corner without mismatch. All are schematic periphery with the extracted array or
+cell.
 
 .. image:: img/access_fast.png
 
