@@ -113,11 +113,11 @@ holds until the next read.
    * - setup of every input
      - 0.30 ns
      - 0.50 ns
-     - ``make window``, worse of ss and ff
+     - ``make window`` on the circuit of commit 75ef91c, worse of ss and ff
    * - hold of every input
      - 0.15 ns
      - 0.20 ns
-     - ``make window``, worse of ss and ff
+     - ``make window`` on the circuit of commit 75ef91c, worse of ss and ff
 
 Setup and hold were found with the window benches (tools/window/window.toml), which run the macro
 (schematic periphery, extracted array) through writes and reads in which every pin changes at

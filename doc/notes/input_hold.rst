@@ -61,7 +61,7 @@ Result
 
 The two commands of ``make window`` (20 runs for each mode at ss and ff, schematic periphery,
 extracted array, in steps of 0.05 ns to 0.2 ns), run three at a time on a scratch tree with the
-devices of the design, gave:
+circuit and the window commands of commit 75ef91c, gave:
 
 ===========  ==================  =====  ========  =====  ========
 Mode         Corner              Setup  Fails at  Hold   Fails at
