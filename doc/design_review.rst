@@ -195,7 +195,7 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - Cuts at each load, measured first by splitting the supply by block.
      - idd, still missed: 365.6 uA at tt in the sign-off run of commit 75ef91c (364.1 uA before the
-       long input inverters) after thirteen recorded attempts, listed in signoff/pending; the
+       long input inverters) after seventeen recorded attempts, listed in signoff/pending; the
        measured split, the attempts and the comparison with the plan's energy budget in
        doc/notes/supply_current.rst.
    * - R22

@@ -250,7 +250,29 @@ carry a data wordline's drawn load each and fire on writes as well as reads. Nei
 plan's estimate. Cuts that stay within the periphery, such as timing the write's wordline from a
 delay chain so that the replica fires on reads only (about 14 uA by the split) or taking sae out of
 the sense output stage so that its driver can shrink (about 9 uA), add up to about 30 uA by the
-split, half of what the limit needs. None of them was run.
+split, half of what the limit needs.
+
+Four more attempts, each one ``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on
+a scratch clone of commit 75ef91c (idd_ua 365.64 uA) with the change below, ran those cuts and two
+smaller ones. errors, write_q_moves and sae_overruns stayed 0.
+
+===  ===================================================================  =========  ==========  ==========
+No.  Change                                                               idd_ua     t_access    dv_far_pct
+===  ===================================================================  =========  ==========  ==========
+14   one enable device a column below both data devices of the write      363.99     1.631 ns    23.28
+     driver, so wen carries 16 gates in place of 32; wen tapers 1.2/2.4
+     and 3/6 um
+15   the replica wordlines held low on writes (rwla gated by the          350.24     1.637 ns    22.40
+     registered we, rwlb by a nor of lv and we); the write's wordline
+     ended by a chain of ten long-channel inverters from go in place of
+     the replica and six stages
+16   precharge pull-ups of the columns and of rbl at 0.42 um              363.41     1.628 ns    20.85
+17   attempts 14, 15 and 16 together                                      345.97     1.629 ns    20.21
+===  ===================================================================  =========  ==========  ==========
+
+Attempt 15 saves about what the split predicted, and attempts 14 and 16 less than a third of their
+estimates, for a cause that was not split further. All four together leave 346 uA, 15% over the limit, so none was kept. Attempt 15 would also give up
+the write's tracking of the cell across the corners, and it was run at tt alone.
 
 The long input inverters of the registers (the input hold note) raised idd_ua to 365.64 uA
 (``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on a clean clone of the commit
