@@ -136,12 +136,11 @@ chip outputs                 latest 20% of the period before the edge
 loads and drivers            10 fF; sky130_fd_sc_hd__buf_2
 ===========================  ============================================
 
-The macro's setup is the plan's low-voltage budget of 0.7 ns, above the 0.50 ns measured at ss.
-Its hold is taken as 0.3 ns, above the 0.20 ns measured in low-voltage mode at ss (the setup and
-hold table of the datasheet). The chip's inputs are given 0.3 ns as their earliest
-arrival because they must meet the macro's hold without this block, and the multiplexer only
-delays them. Budgets count from clk at the
-block's port, which is where the macro's clock is taken.
+The macro's setup is the plan's low-voltage budget of 0.7 ns, above the 0.50 ns measured at ss. Its
+hold is taken as 0.3 ns, above the 0.20 ns measured in low-voltage mode at ss (the setup and hold
+table of the datasheet). The chip's inputs are given 0.3 ns as their earliest arrival because they
+must meet the macro's hold without this block, and the multiplexer only delays them. Budgets count
+from clk at the block's port, which is where the macro's clock is taken.
 
 These figures come from ``signoff sim signoff/obeline_bank.toml bist_flow --corner tt`` with the
 0.3 ns hold budget (routed layout, OpenRCX parasitics, about 2 minutes on two cores). The
