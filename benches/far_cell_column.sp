@@ -15,10 +15,9 @@ xrp7 p7 aclkn aclkp p7_r vdd vss dff_bank wn=1.0 wp=2.0
 xrwe we aclkn aclkp we_r vdd vss dff_bank wn=1.0 wp=2.0
 xcg clkb ce we dclkn dclkp vdd vss clock_gate
 
-* control, decoder and completion
-xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss control
+* control and decoder
+xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wenb sae vdd vss control
 xdec p0_r p1_r p2_r p3_r p4_r p5_r p6_r p7_r wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
-xcmp done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done_col done vdd vss completion
 
 * data column
 xbot bl blb vdd vss edge_cell
@@ -40,7 +39,8 @@ xr14 bl blb wl14 vdd vss bitcell
 xr15 bl blb wl15 vdd vss bitcell
 xtop bl blb vdd vss edge_cell
 xiso sae we_r ce_r isolate vdd vss isolation_driver
-xcol bl blb vss preb wen isolate sae q done_col vdd vss column
+xtim rbl isolate sae done vdd vss timing_column
+xcol bl blb vss preb wenb isolate sae q vdd vss column
 
 * replica column
 xrepbot rbl vdd vdd vss edge_cell
@@ -62,24 +62,24 @@ xrep14 rbl vss vdd vss replica_cell
 xrep15 rbl vss vdd vss replica_cell
 xreptop rbl vdd vdd vss edge_cell
 
-* access gates of the other 15 columns on the two wordlines that rise, and of the replica wordline loads
+* access gates of the other 15 columns on the two wordlines that rise
 xwl14load vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ 30 access gates of 0.55 um
 xwl15load vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ 30 access gates of 0.55 um
-xrwlaload vss rwla vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38 $ 28 access gates, as in the array
-xrwlbload vss rwlb vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38 $ 28 access gates, as in the array
 
 * enable loads of the other 15 columns
-xsaeload_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=47.7 l=0.15 ad=13.833 as=13.833 pd=95.98 ps=95.98 $ latch foot and output stacks, 3.18 um a column
+xsaeload_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=34.2 l=0.15 ad=9.918 as=9.918 pd=69.0 ps=69.0 $ latch foot and output stacks, 2.28 um a column
 xsaeload_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ output pull-ups, 0.84 um a column
-xprebload vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=24.3 l=0.15 ad=7.047 as=7.047 pd=49.18 ps=49.18 $ two pull-ups and the equalizer, 1.62 um a column
-xwenload_n vss wen vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ write driver stacks, 4.0 um a column
-xisoload_p vdd isolate vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=39.58 ps=39.58 $ two isolation devices, 1.28 um a column
+xprebload vdd preb vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ two pull-ups, 0.84 um a column
+xwenbload_p vdd wenb vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ write driver enable pull-ups, 0.84 um a column
+xwenbload_n vss wenb vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ write driver nor pull-downs, 0.84 um a column
+xisoload_p vdd isolate vdd vdd sky130_fd_pr__pfet_01v8 w=15.0 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two isolation devices, 1.0 um a column
 
 * wires of the extracted array (capacitance only) less those of the slice's own drawn cells: 31.2 fF on
-* every wordline and replica wordline against 1.74 fF for a drawn bitcell and 1.69 fF for a replica
-* cell; the 16 drawn cells and 2 edge cells on each bitline already carry more than the array's 5.8 fF
-crwla rwla vss 27.8f
-crwlb rwlb vss 27.8f
+* every wordline and 7.6 fF on each replica wordline against 1.74 fF for a drawn bitcell and 1.69 fF
+* for a replica cell; the 16 drawn cells and 2 edge cells on each bitline already carry more than the
+* array's 5.8 fF
+crwla rwla vss 4.2f
+crwlb rwlb vss 4.2f
 cwl0 wl0 vss 29.4f
 cwl1 wl1 vss 29.4f
 cwl2 wl2 vss 29.4f
@@ -98,7 +98,7 @@ cwl14 wl14 vss 29.4f
 cwl15 wl15 vss 29.4f
 csae sae vss 21f
 cpreb preb vss 21f
-cwen wen vss 21f
+cwenb wenb vss 21f
 cisolate isolate vss 21f
 cwlen wlen vss 3f
 cdone done vss 2f

@@ -39,7 +39,7 @@ cq q vss 10f
 .ic v(xr13.qb)=0.15 v(xr13.q)=0
 .ic v(xr14.q)=0.15 v(xr14.qb)=0
 .ic v(xr15.qb)=0.15 v(xr15.q)=0
-.ic v(xcol.xlatch.hold)=0.15 v(xcol.xlatch.set)=0
+.ic v(xcol.hold)=0.15 v(xcol.set)=0
 .ic v(xrp0.sb)=0.15 v(xrp0.s)=0
 .ic v(xrp1.sb)=0.15 v(xrp1.s)=0
 .ic v(xrp2.sb)=0.15 v(xrp2.s)=0

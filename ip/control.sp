@@ -39,7 +39,21 @@ xgp f en m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 xout qb q vdd vss ctl_inv wn=0.42 wp=0.84 $ output buffer
 .ends ctl_latch
 
-.subckt control clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss
+.subckt ctl_rwl_gate a b go rwl vdd vss
+* the row decoder's gate with its driver scaled down to the replica wordline's own light load (about
+* 11 fF against a data wordline's 48 fF); the pull-up's channel length sets the replica cells' start,
+* and so the far cell's differential at sae (about 37% of the supply at tt in pattern_fast)
+xna sel go n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as in the row gate
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as in the row gate
+xnc n2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as in the row gate
+xpa sel go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, as in the row gate
+xpb sel b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, as in the row gate
+xpc sel a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, as in the row gate
+xdn rwl sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two replica cells and a short feed
+xdp rwl sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel slows the rise; 0.35 um left 10% at ff, 0.45 um gave 58% at tt
+.ends ctl_rwl_gate
+
+.subckt control clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wenb sae vdd vss
 
 * clock buffer into the address, ce and we registers
 xck1 clk clkn vdd vss ctl_inv wn=0.42 wp=0.84 $ first stage, minimum load on the clk pin
@@ -59,8 +73,8 @@ xph tqd phen phenb ph phb vdd vss ctl_latch
 xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
 xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
 xx3 xa xb toggled vdd vss ctl_nand2 $ minimum nand
-xgo1 toggled ce_r ngo vdd vss ctl_nand2 wn=1.68 wp=1.68 $ drives the go fan-out
-xgo2 ngo go vdd vss ctl_inv wn=2 wp=4 $ go to five gates and the two replica wordline gates
+xgo1 toggled ce_r ngo vdd vss ctl_nand2 wn=1.2 wp=1.2 $ drives the go driver at a fan-out of about 3.5
+xgo2 ngo go vdd vss ctl_inv wn=1.4 wp=2.8 $ go to six gates and the two replica wordline gates, about 15 fF
 
 * replica detector and the fired latch
 xdet rbl det vdd vss ctl_inv wn=0.5 wp=2.5 $ single-gate detector, strong pull-up trips it early on the falling rbl
@@ -74,13 +88,18 @@ xsd2 sd1 sd2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per 
 xsd3 sd2 sdn vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, even count keeps the polarity of sd1
 xsw lv sdn swn vdd vss ctl_nand2 $ high unless lv is set and the delay has not run out
 
-* write extension after the replica has fired; the chain idles on reads, where rdstop ends the wordline
-xwx1 fired swn we_r wx1 vdd vss ctl_nand3 $ enters the chain only on a write, so reads leave it still
+* write pulse: the replica stays low on a write, so a chain of long-channel stages from go sets the
+* wordline's width; the chain idles on reads, where rdstop ends the wordline
+xwx1 go we_r wx1 vdd vss ctl_nand2 $ enters the chain only on a write, so reads leave it still
 xwx2 wx1 wx2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx3 wx2 wx3 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx4 wx3 wx4 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx5 wx4 wx5 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xwx6 wx5 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx6 wx5 wx6 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx8 wx6 wx7 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx9 wx7 wx8 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx10 wx8 wx9 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
+xwx11 wx9 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, nine stages about as long as the replica's fire and six stages before
 xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 
 * wordline enable, stopped from the fired latch on a read and by the extension on a write
@@ -88,13 +107,14 @@ xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 xwe1 we_r nwe vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 xwl1 fired swn nwe rdstop vdd vss ctl_nand3 $ low once a read has fired
 xwl2 go rdstop extn wlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ strong pull-up, its rise ends the wordline
-xwl3 wlenb wlen vdd vss ctl_inv wn=2 wp=4 $ 18 nand3 inputs and the wire
+xwl3 wlenb wlen vdd vss ctl_inv wn=0.64 wp=1.28 $ four nand2 inputs of the row decoder and the wire
 
-* replica wordlines through the row decoder's own gate, stopped by the fired latch
-* they start from go, two gates ahead of wlen, so that the lead covers the detector and the sae driver
-xlv1 lv nlv vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
-xrwa vdd firedb go rwla vdd vss wordline_gate
-xrwb nlv firedb go rwlb vdd vss wordline_gate
+* replica wordlines on reads only, through the row gate with a driver for their light load, stopped by
+* the fired latch; they start from go, ahead of wlen and the row decoder, so that the lead covers the
+* detector and the sae driver
+xlv1 lv we_r nlv vdd vss ctl_nor2 $ second replica wordline on fast-mode reads only
+xrwa nwe firedb go rwla vdd vss ctl_rwl_gate
+xrwb nlv firedb go rwlb vdd vss ctl_rwl_gate
 
 * restore latch, set by completion on a read and by the extension on a write
 xrs1 ext we_r wdone vdd vss ctl_nand2 $ low once a write is long enough
@@ -109,14 +129,13 @@ xrc2 nread read vdd vss ctl_inv wn=0.84 wp=1.68 $ one large nand input
 
 * sense enable, from the detector through one gate and the driver
 * det sits next to the output because it arrives last in fast mode
-xsa1 det read swn saen vdd vss ctl_nand3 wn=4 wp=3 $ drives the sae driver at a fan-out of about 4
-xsa2 saen sae vdd vss ctl_inv wn=8 wp=16 $ 16 feet and 48 gate inputs, about 100 fF
+xsa1 det read swn saen vdd vss ctl_nand3 wn=3 wp=2.2 $ drives the sae driver at a fan-out of about 3
+xsa2 saen sae vdd vss ctl_inv wn=5.5 wp=11 $ 16 feet and 48 gate inputs, about 75 fF
 
-* write enable
+* write enable, low while a write drives the bitlines
 xwn1 go we_r restoreb wenn vdd vss ctl_nand3 $ minimum nand3
 xwn2 wenn wen1 vdd vss ctl_inv wn=0.84 wp=1.68 $ taper 1
-xwn3 wen1 wen2 vdd vss ctl_inv wn=2 wp=4 $ taper 2
-xwn4 wen2 wen vdd vss ctl_inv wn=5 wp=10 $ 32 stack gates and 16 nor inputs
+xwn3 wen1 wenb vdd vss ctl_inv wn=2 wp=4 $ 16 shared pull-ups and 32 nor pull-downs of the write drivers and the wire, about 55 fF
 
 * precharge release, ended a little after restore so the wordline is down first
 xrd1 restore rd1 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
@@ -124,8 +143,8 @@ xrd2 rd1 rd2 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
 xrd3 rd2 nrestore_d vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
 xpr1 go nrestore_d prebn vdd vss ctl_nand2 $ minimum nand
 xpr2 prebn preb1 vdd vss ctl_inv wn=0.84 wp=1.68 $ taper 1
-xpr3 preb1 preb2 vdd vss ctl_inv wn=2 wp=4 $ taper 2
-xpr4 preb2 preb vdd vss ctl_inv wn=5 wp=10 $ 51 precharge gates, about 90 fF
+xpr3 preb1 preb2 vdd vss ctl_inv wn=1.4 wp=2.8 $ taper 2
+xpr4 preb2 preb vdd vss ctl_inv wn=3.5 wp=7 $ 32 minimum precharge gates and the wire, about 50 fF
 
 * phase latch opens once restore is set and rbl is back up, or while ce_r is low
 xen1 det rblup vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
@@ -134,19 +153,10 @@ xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
 xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 
 * replica bitline periphery, the devices of a data bitline at their own sizes
-xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the precharge pull-up, released from the first taper stage so it is off before rwla rises
-xreq rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equalizer drain, held off
-xrwd rbl vss rwd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ write driver drain, held off
-xrwd2 rwd vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rest of the write driver stack
+xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the precharge pull-up, released from the first taper stage so it is off before rwla rises
+xrwd rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ write driver drain, held off
 
-* the isolation device is held on, so rbl carries a sense node as a bitline does during a read
-xris rsense vss rbl vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ isolation device, always on
-xrln rsense vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch nfet drain, held off
-xrlp rsense vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch pfet drain, held off
-xrlgn vss rsense vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate of the opposite latch nfet
-xrlgp vdd rsense vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of the opposite latch pfet
-xrzn vss rsense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of the sense output inverter
-xrzp vdd rsense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate of the sense output inverter
+* rbl's sense node is the timing column's, behind the shared isolation devices as in a data column
 
 * internal wires
 cgo go vss 3f

@@ -39,36 +39,36 @@ xrd14 d14 dclkn dclkp dr14 vdd vss dff_bank
 xrd15 d15 dclkn dclkp dr15 vdd vss dff_bank
 
 * timing, decoder and array
-xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wen sae vdd vss control
+xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wenb sae vdd vss control
 xdec pr0 pr1 pr2 pr3 pr4 pr5 pr6 pr7 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rbl rwla rwlb vdd vss array
 
-* isolation, columns and completion
+* isolation, columns and the timing column, whose done ends each read
 xiso sae we_r ce_r isolate vdd vss isolation_driver
-xcol0 bl0 blb0 dr0 preb wen isolate sae q0 done0 vdd vss column
-xcol1 bl1 blb1 dr1 preb wen isolate sae q1 done1 vdd vss column
-xcol2 bl2 blb2 dr2 preb wen isolate sae q2 done2 vdd vss column
-xcol3 bl3 blb3 dr3 preb wen isolate sae q3 done3 vdd vss column
-xcol4 bl4 blb4 dr4 preb wen isolate sae q4 done4 vdd vss column
-xcol5 bl5 blb5 dr5 preb wen isolate sae q5 done5 vdd vss column
-xcol6 bl6 blb6 dr6 preb wen isolate sae q6 done6 vdd vss column
-xcol7 bl7 blb7 dr7 preb wen isolate sae q7 done7 vdd vss column
-xcol8 bl8 blb8 dr8 preb wen isolate sae q8 done8 vdd vss column
-xcol9 bl9 blb9 dr9 preb wen isolate sae q9 done9 vdd vss column
-xcol10 bl10 blb10 dr10 preb wen isolate sae q10 done10 vdd vss column
-xcol11 bl11 blb11 dr11 preb wen isolate sae q11 done11 vdd vss column
-xcol12 bl12 blb12 dr12 preb wen isolate sae q12 done12 vdd vss column
-xcol13 bl13 blb13 dr13 preb wen isolate sae q13 done13 vdd vss column
-xcol14 bl14 blb14 dr14 preb wen isolate sae q14 done14 vdd vss column
-xcol15 bl15 blb15 dr15 preb wen isolate sae q15 done15 vdd vss column
-xcmp done0 done1 done2 done3 done4 done5 done6 done7 done8 done9 done10 done11 done12 done13 done14 done15 done vdd vss completion
+xtim rbl isolate sae done vdd vss timing_column
+xcol0 bl0 blb0 dr0 preb wenb isolate sae q0 vdd vss column
+xcol1 bl1 blb1 dr1 preb wenb isolate sae q1 vdd vss column
+xcol2 bl2 blb2 dr2 preb wenb isolate sae q2 vdd vss column
+xcol3 bl3 blb3 dr3 preb wenb isolate sae q3 vdd vss column
+xcol4 bl4 blb4 dr4 preb wenb isolate sae q4 vdd vss column
+xcol5 bl5 blb5 dr5 preb wenb isolate sae q5 vdd vss column
+xcol6 bl6 blb6 dr6 preb wenb isolate sae q6 vdd vss column
+xcol7 bl7 blb7 dr7 preb wenb isolate sae q7 vdd vss column
+xcol8 bl8 blb8 dr8 preb wenb isolate sae q8 vdd vss column
+xcol9 bl9 blb9 dr9 preb wenb isolate sae q9 vdd vss column
+xcol10 bl10 blb10 dr10 preb wenb isolate sae q10 vdd vss column
+xcol11 bl11 blb11 dr11 preb wenb isolate sae q11 vdd vss column
+xcol12 bl12 blb12 dr12 preb wenb isolate sae q12 vdd vss column
+xcol13 bl13 blb13 dr13 preb wenb isolate sae q13 vdd vss column
+xcol14 bl14 blb14 dr14 preb wenb isolate sae q14 vdd vss column
+xcol15 bl15 blb15 dr15 preb wenb isolate sae q15 vdd vss column
 
 * top-level wires: clock to the ce register and the two clock gates, enables across 16 columns
 cclkb clkb vss 6f
 csae sae vss 6f
 cisolate isolate vss 6f
 cpreb preb vss 6f
-cwen wen vss 6f
+cwenb wenb vss 6f
 cwlen wlen vss 3f
 cdone done vss 2f
 .ends obeline_bank

@@ -19,7 +19,7 @@ BIAS = "0.15"
 # storage element node pairs, the first high for a stored 1; the array is simulated from its
 # extraction, whose nets are flat (xr0c0/q becomes xr0c0_q)
 CELL_NODES = ("xbank.xarr.xr{row}c{column}_q", "xbank.xarr.xr{row}c{column}_qb")
-OUTPUT_LATCH_NODES = ("xbank.xcol{column}.xlatch.set", "xbank.xcol{column}.xlatch.hold")
+OUTPUT_LATCH_NODES = ("xbank.xcol{column}.set", "xbank.xcol{column}.hold")
 REGISTERS = ([f"xbank.xrp{line}" for line in range(8)] + ["xbank.xrce", "xbank.xrwe"]
              + [f"xbank.xrd{bit}" for bit in range(BITS)] + ["xbank.xctl.xdummy"])
 PHASE_LATCH = ("xbank.xctl.xph.m", "xbank.xctl.phb")

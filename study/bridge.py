@@ -42,9 +42,9 @@ SITES = {
 }
 
 # ip blocks of the slice; array.sp and the macro's top level are not part of it
-BLOCKS = ["dff", "dff_bank", "clock_gate", "control", "row_decoder", "wordline_gate", "completion",
+BLOCKS = ["dff", "dff_bank", "clock_gate", "control", "row_decoder", "wordline_gate", "done_gate",
           "bitcell", "replica_cell", "edge_cell", "isolation_driver", "precharge", "write_driver",
-          "sense_latch", "sense_amp", "dout_latch", "column"]
+          "sense_latch", "sense_amp", "dout_latch", "timing_column", "column"]
 
 
 def label(ohms):
@@ -173,7 +173,7 @@ def start_state():
         q, qb = (f"q{row}", f"qb{row}") if row == ROW else (f"xr{row}.q", f"xr{row}.qb")
         high, low = (q, qb) if bridge.START[row] else (qb, q)
         lines.append(f".ic v({high})={BIAS} v({low})=0")
-    lines.append(f".ic v(xcol.xlatch.hold)={BIAS} v(xcol.xlatch.set)=0")
+    lines.append(f".ic v(xcol.hold)={BIAS} v(xcol.set)=0")
     registers = ([f"xrp{line}" for line in range(8)] + ["xrce", "xrwe", "xctl.xdummy"]
                  + [f"xrd{bit}" for bit in range(16)])
     lines += [f".ic v({name}.sb)={BIAS} v({name}.s)=0" for name in registers]

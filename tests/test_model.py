@@ -212,8 +212,8 @@ C0 wl vss 1.0f
 C0 wl15 vss 40f
 C1 bl15 wl15 1.5e-15
 C2 wl14 vss 31f
-C3 rwla vss 37.8f
-C4 vss rwlb 29.8f
+C3 rwla vss 14.2f
+C4 vss rwlb 6.2f
 C5 wl14 vss 0.25p
 .ends array
 """
@@ -223,7 +223,7 @@ def test_wordline_loads_are_the_extracted_excess(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(ARRAY)
     lines = model.wordline_loads(netlist).splitlines()
-    # the array's capacitance less the slice's 29.4 fF (27.8 fF) and its drawn cells' 2 fF (2 x 1 fF)
+    # the array's capacitance less the slice's 29.4 fF (4.2 fF) and its drawn cells' 2 fF (2 x 1 fF)
     assert "cextracted_wl15 wl15 vss 10.100f" in lines
     assert "cextracted_wl14 wl14 vss 249.600f" in lines
     assert "cextracted_rwla rwla vss 8.000f" in lines
@@ -232,7 +232,7 @@ def test_wordline_loads_are_the_extracted_excess(tmp_path):
 
 def test_extracted_wordline_below_the_estimate_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(ARRAY.replace("C4 vss rwlb 29.8f", "C4 vss rwlb 27.0f"))
+    netlist.write_text(ARRAY.replace("C4 vss rwlb 6.2f", "C4 vss rwlb 5.0f"))
     with pytest.raises(model.ModelError):
         model.wordline_loads(netlist)
 

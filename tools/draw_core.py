@@ -24,14 +24,10 @@ COLUMNS = 16
 TAP_AFTER_ROW = 7
 TAP_REACH = 15.0
 
-# replica wordline load: 28 access gates of 0.55 um drawn as 4 fingers of 3.85 um
-LOAD_FINGERS = 4
-LOAD_WIDTH = 3850
+# margin left of the array for the wordline feeds and port labels
 MARGIN = 4850
-
-# length of each replica wordline's run along an edge row, from its feed in the load margin; set so
-# that the extraction gives rwla and rwlb the 31.2 fF of wiring that a data wordline has
-REPLICA_WIRE = {"rwla": 109500, "rwlb": 99500}
+# x of the met1 feed that joins each replica wordline's two rows in the margin
+REPLICA_FEED = -MARGIN + 250
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -189,32 +185,6 @@ def draw_tap(layout):
     return cell
 
 
-def draw_load(top, centre, name):
-    """Four nfet fingers with source and drain on vss and the gates on one replica wordline."""
-    left = -MARGIN + 550
-    right = left + LOAD_WIDTH
-    pitch = 430
-    gates = [centre + pitch * (2 * k - LOAD_FINGERS + 1) // 2 for k in range(LOAD_FINGERS)]
-    rows = [centre + pitch * (k - LOAD_FINGERS // 2) for k in range(LOAD_FINGERS + 1)]
-    box(top, "diff", left, rows[0] - 145, right, rows[-1] + 145)
-    box(top, "nsdm", left - 125, rows[0] - 270, right + 125, rows[-1] + 270)
-    for y in gates:
-        box(top, "poly", left - 460, y - 75, right + 130, y + 75)
-    box(top, "poly", left - 460, gates[0] - 75, left - 75, gates[-1] + 75)
-    cut(top, "licon", left - 300, centre)
-    box(top, "npc", left - 485, centre - 185, left - 115, centre + 185)
-    box(top, "li", left - 385, centre - 165, left - 215, centre + 165)
-    cut(top, "mcon", left - 300, centre)
-
-    # sources and drains reach the ground strap of the edge column through the interconnect
-    for y in rows:
-        for x in range(left + 250, right - 200, 420):
-            cut(top, "licon", x, y)
-        box(top, "li", left + 85, y - 85, -250, y + 85)
-    box(top, "li", -250, rows[0] - 85, 0, rows[-1] + 85)
-    return left - 300
-
-
 def place(top, cell, x, y, mirrored):
     """A cell whose lower edge lies at y; a mirrored one is flipped about its own middle."""
     trans = db.Trans(db.Trans.M0, x, y + cell_height(cell)) if mirrored else db.Trans(x, y)
@@ -265,20 +235,16 @@ def draw_array(layout, cells):
         box(top, "met3", -MARGIN, y - 165, x_of["c0"] + CENTRE + 165, y + 165)
         label(top, "met3", f"wl{r}", -MARGIN + 165, y)
 
-    # replica wordlines: rwla on rows 0 and 1, rwlb on rows 2 and 3, the others on the ground rail
-    # each also runs along the free wordline track of an edge row, so that it carries a data wordline's wire load
-    feeds = {"rwla": ((0, 1), "bot"), "rwlb": ((2, 3), "top")}
-    for name, (rows, edge_row) in feeds.items():
-        centre = (wordline_y[rows[0]] + wordline_y[rows[1]]) // 2
-        x = draw_load(top, centre, name)
-        track = y_of[edge_row] + HEIGHT // 2
-        ends = [wordline_y[r] for r in rows] + [track]
+    # replica wordlines: rwla on rows 0 and 1, rwlb on rows 2 and 3, the others on the ground rail;
+    # each carries only its two replica cells and a short feed, since its driver is scaled to that load
+    feeds = {"rwla": (0, 1), "rwlb": (2, 3)}
+    for name, rows in feeds.items():
+        x = REPLICA_FEED
+        ends = [wordline_y[r] for r in rows]
         box(top, "met1", x - 160, min(ends) - 160, x + 160, max(ends) + 160)
         for r in rows:
             cut(top, "via", x, wordline_y[r])
             box(top, "met2", -MARGIN, wordline_y[r] - 160, x_of["rep"] + 400, wordline_y[r] + 160)
-        cut(top, "via", x, track)
-        box(top, "met2", x - 160, track - 160, x + REPLICA_WIRE[name], track + 160)
         label(top, "met2", name, -MARGIN + 100, wordline_y[rows[0]])
     for r in range(4, ROWS):
         rail = HEIGHT if not mirrored[r] else 0

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Type out ip/array.sp: the bitcell array, its replica column, edge ring and tap row."""
-import re
 import sys
 from pathlib import Path
 
@@ -8,33 +7,12 @@ ROWS = 16
 COLUMNS = 16
 TAP_AFTER_ROW = 7
 
-# a data wordline sees two access gates in each of 16 cells
-GATES_PER_WORDLINE = 2 * COLUMNS
-REPLICA_GATES = 2 * 2
-# the missing gates are drawn as a few wide fingers of the same total width
-LOAD_FINGERS = 4
-
-
-def access_device(bitcell):
-    """w and l of the bitcell's access device, the one gated by wl."""
-    for line in bitcell.read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[2] == "wl":
-            size = dict(re.findall(r"(\w+)=([\d.]+)", line))
-            return float(size["w"]), float(size["l"])
-    sys.exit(f"no device gated by wl in {bitcell}")
-
-
-def dummy_gate(name, wordline, width, length):
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"x{name} vss {wordline} vss vss sky130_fd_pr__nfet_01v8 w={width} l={length} "
-            f"ad={area} as={area} pd={perimeter} ps={perimeter} $ access gate load of a data wordline")
+# the replica wordlines carry only their own two replica cells each; their drivers in the control
+# block are scaled to that light load
 
 
 def main():
     output = Path(sys.argv[1])
-    width, length = access_device(Path(__file__).resolve().parent.parent / "ip" / "bitcell.sp")
     bitlines = [f"bl{c}" for c in range(COLUMNS)]
     complements = [f"blb{c}" for c in range(COLUMNS)]
     wordlines = [f"wl{r}" for r in range(ROWS)]
@@ -72,12 +50,6 @@ def main():
 
     lines += ["", "* top edge row"]
     edge_row("top")
-
-    lines += ["", "* replica wordline loads"]
-    finger = round((GATES_PER_WORDLINE - REPLICA_GATES) * width / LOAD_FINGERS, 4)
-    for wordline in ("rwla", "rwlb"):
-        for k in range(LOAD_FINGERS):
-            lines.append(dummy_gate(f"{wordline}load{k}", wordline, finger, length))
 
     lines += ["", ".ends array"]
     output.write_text("\n".join(lines) + "\n")
