@@ -33,7 +33,7 @@ configuration; ``tests/...`` is a pytest test.
        them, the latch saw half the differential, and writes fought the latch.
      - serious
      - No latch precharge. The latch nodes are restored from the bitlines through the isolation
-       devices, which are off while wen or sae is high. The output latch listens only while sae is
+       devices, which are off while sae is high and for the whole of a write. The output latch listens only while sae is
        high.
      - pattern benches (q checked at every time point of each write), sa_offset with precharge and
        bitline load, idd.
@@ -48,9 +48,12 @@ configuration; ``tests/...`` is a pytest test.
      - The replica cell bypassed its pull-down and the replica lines were lightly loaded, so sense
        fired at 7 to 10% of VDD and lower for a weak cell.
      - serious
-     - replica_cell is the bitcell with qb tied to vdd. rwla and rwlb carry 32 access gates and a
-       data wordline's wire, and rbl carries a data bitline's precharge, equalizer, write-driver and
-       isolation drains.
+     - replica_cell is the bitcell with qb tied to vdd, and rbl carries a data bitline's precharge
+       and write-driver drains and a column's sense latch (the timing column). rwla and rwlb first
+       carried 32 access gates and a data wordline's wire; to bring the supply current under its
+       limit they now carry only their cells, and their driver is scaled to that load, its
+       pull-up's channel length setting the replica's start (0.4 um: 36.9% at tt and 21.7% at ff in
+       pattern_fast, doc/notes/core_replica_wordline_wire.rst).
      - dv_fast, dv_lv, and the far cell's differential under mismatch on the far column bench, the
        project rows far_cell_mismatch_fast and far_cell_mismatch_lv.
    * - R5
@@ -76,9 +79,9 @@ configuration; ``tests/...`` is a pytest test.
      - CI's run time; doc/notes/cpu_time.rst records each macro transient and splits two of them
        into netlist, operating point and transient. With the power-up start (R19), the model and
        the controller added, and ngspice's memory on huge pages, the sign-off run of .ci/run on a
-       clean clone of commit 75ef91c took 28 min 35 s on 8 cores. Every read run met its budget
-       there. The pattern benches, at 238 to 295 s a run, miss their budget of 4 minutes of one
-       core in nine runs of ten and stand in signoff/pending.
+       clean clone of commit 8a7f168 took 25 min 56 s on 8 cores. Every read run and every
+       pattern_fast run (232 to 236 s) met its budget there. pattern_lv, at 249 to 255 s a run,
+       misses its budget of 4 minutes of one core and stands in signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.
@@ -108,13 +111,16 @@ configuration; ``tests/...`` is a pytest test.
    * - R12
      - sae rose and fell within 0.3 ns at ss, shorter than the latch and output latch need.
      - moderate
-     - sae is held until the completion block reports every column done.
+     - sae is held until done rises: first from every column through the completion block, now
+       from the timing column on the replica bitline, seven gates before sae falls
+       (doc/notes/timing_column.rst).
      - pattern benches and access rows. Met at all five locked corners on the schematic, ss
        included.
    * - R13
      - write_driver had no vdd and no complement of d.
      - moderate
-     - Ports bl blb d wen vdd vss with a local inverter.
+     - Ports bl blb d and the enable with a local inverter; the enable is now wenb, and each
+       bitline's pull-down is gated by the data (doc/notes/supply_current.rst).
      - pattern benches.
    * - R14
      - A wordline-to-bitline bridge disturbs other rows of that bit, and cross-column bridges arise
@@ -136,21 +142,25 @@ configuration; ``tests/...`` is a pytest test.
        and within the budgets, after the input inverter of every register was given a long channel
        (the input hold note of the design notes). The datasheet gives the measured figures; the
        controller's flow keeps 0.3 ns as the hold budget of the macro's inputs, above the measured
-       0.20 ns.
+       0.20 ns. On commit 8a7f168 the window benches at ss, run on either side of each boundary
+       only, gave the same four figures.
    * - R16
      - At minimum size a 3-sigma sense offset is about 12% of 1.45 V and the read margin target needs
        155 mV nominal.
      - moderate
-     - Cell and sense latch sized above minimum (latch nfets 2.0 um by 0.3 um).
+     - Cell and sense latch sized above minimum (latch nfets 2.0 um by 0.3 um, now 1.0 um by 0.3 um
+       for the supply current: 3.5% of the supply at ss, 1.45 V, mean plus 3 sigma of 50
+       samples).
      - rnm, sa_offset.
    * - R17
      - A read of data that q already holds never raised done when done meant "every output latch
        has switched", so sae stayed high, go never cleared and later accesses were lost. The
        pattern could not show it, because each of its reads changed every bit.
      - serious
-     - Each column's done is high once its output latch holds, by its own nodes, the value that the
-       resolved sense outputs give, also when q already held it, and the completion block ANDs the
-       16 of them (doc/notes/done_from_latch_node.rst).
+     - done is high once an output latch holds, by its own nodes, the value that the resolved sense
+       outputs give, also when q already held it. The completion block ANDed the 16 columns' dones
+       (doc/notes/done_from_latch_node.rst); done now comes from the timing column, which reads the
+       replica bitline on every read (doc/notes/timing_column.rst).
      - The project rows read_completes_fast and read_completes_lv count accesses whose sense enable
        is still high just before the next clock edge. pattern_fast and pattern_lv read unchanged
        data (a second read of word 15) and partly changed data (word 0 written with 0xAA55 and
@@ -184,7 +194,8 @@ configuration; ``tests/...`` is a pytest test.
      - serious
      - A short path from the detector to sae, the data wordline stopped from the detector's latch,
        rbl loaded like a data bitline, and k and the lv stretch set for about 20% and 35% of the
-       supply at tt. Fast mode gives 23.5% in pattern_fast at tt. Low-voltage mode stays near the
+       supply at tt. Fast mode gave 23.5% in pattern_fast at tt, and 36.9% since the replica
+       wordlines were lightened for the supply current (sign-off run of commit 8a7f168). Low-voltage mode stays near the
        full supply, because the sense_stretch row's ratio of 1.6 puts sae after the far bitline's
        fall at 1.45 V; the attempts are in doc/notes/replica_sense_timing.rst.
      - dv_fast, dv_lv; the project rows sense_window, far_cell_mismatch_fast and
@@ -193,10 +204,12 @@ configuration; ``tests/...`` is a pytest test.
      - Supply current 396 uA at tt against 300 uA: full-swing bitlines with their sense nodes,
        register clocks, enable tapers, isolation control and short-circuit current.
      - serious
-     - Cuts at each load, measured first by splitting the supply by block.
-     - idd, still missed: 365.6 uA at tt in the sign-off run of commit 75ef91c (364.1 uA before the
-       long input inverters) after seventeen recorded attempts, listed in signoff/pending; the
-       measured split, the attempts and the comparison with the plan's energy budget in
+     - Cuts at each load, measured first by splitting the supply by block and then by device: the
+       replica on reads only with light wordlines, a timing column for done, wlen gating the high
+       predecoded lines, a write driver gated by the data, a smaller sense latch and drivers sized
+       for their loads (doc/notes/supply_current.rst).
+     - idd, met: 283.2 uA at tt in the sign-off run of commit 8a7f168 (pattern_fast, schematic
+       periphery, extracted array); the split, the screening runs and the design in
        doc/notes/supply_current.rst.
    * - R22
      - Power-up was never shown: the predecoded address registers are not one-hot at power-up, so
@@ -210,7 +223,8 @@ configuration; ``tests/...`` is a pytest test.
    * - R23
      - done was built from q at the pin, so sae, restore and go wait on the customer's load.
      - moderate
-     - done from the output latch's own nodes (doc/notes/done_from_latch_node.rst).
+     - done from the output latch's own nodes (doc/notes/done_from_latch_node.rst), now the timing
+       column's latch, which drives no pin (doc/notes/timing_column.rst).
      - The project rows heavy_load_completes and heavy_load_reads on the heavy_load bench, the
        reads of read_fast with 100 fF on every q: no access may keep sense enable high to the next
        edge and no bit may read wrong. The planted fault done_from_inverse_q.

@@ -31,3 +31,9 @@ Figure (ss, -40 C, 1.45 V)             Before      After
 sae to done, read of 1                 1057 ps     973 ps
 done to completion output              594 ps      514 ps
 =====================================  ==========  =========
+
+Later change
+------------
+
+The done gates of the columns and the completion tree were replaced by one timing column on the
+replica bitline, whose done gate is the one described here (the note on the timing column).

@@ -254,3 +254,36 @@ cell benches   rnm, write_margin,         0 to 2 s       11.1 min
 Every read run met its budget of 2 minutes. One pattern_fast run (238 s) met 4 minutes and the
 other four missed it by up to 14%; every pattern_lv run missed it, by up to 23%. Both stay on the
 list in signoff/pending. The README's results table names this run.
+
+Sign-off run with the supply current under its limit
+----------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 8a7f168, which brings the supply current under its limit (the
+note on the supply current), with an empty HOME and no other run on the machine, took 25 min 56 s
+of wall time on 8 cores. It ended SIGNOFF PASS for the core and for the macro (31 of 31 spec items,
+3 of 3 faults). The sign-off of the macro's rows took 1329 s and its faults 203 s. Each figure below
+is the wall time of a run, measured as before from the files of its folder. The runs added up to
+131 minutes:
+
+=============  =========================  =============  ==================  ========
+Bench          Runs                       Each run       Sum of the runs     Budget
+=============  =========================  =============  ==================  ========
+pattern_fast   5 corners                  232 to 236 s   19.4 min            4 min
+pattern_lv     5 corners                  249 to 255 s   20.9 min            4 min
+read_fast      5 corners, -40 and 125 C   63 to 76 s     11.8 min            2 min
+read_lv        5 corners, -40 and 125 C   64 to 88 s     12.0 min            2 min
+model          5 corners                  176 to 190 s   15.2 min
+power_up       5 corners                  115 to 135 s   10.5 min
+stretch        5 corners, both modes      85 to 91 s     7.4 min
+mode_switch    ss and ff                  117 to 130 s   4.1 min
+heavy_load     tt                         70 s           1.2 min
+far_cell_fast  ss and sf, 25 samples      8 to 11 s      7.4 min
+far_cell_lv    ss and sf, 20 samples      10 to 16 s     8.2 min
+bist_flow      once                       100 s          1.7 min
+cell benches   rnm, write_margin,         0 to 2 s       11.4 min
+               sa_offset, hold
+=============  =========================  =============  ==================  ========
+
+Every read run and every pattern_fast run met its budget; the smaller circuit also shortened the
+pattern runs. Every pattern_lv run missed 4 minutes by up to 6% and stays on the list in
+signoff/pending. The README's results table names this run.

@@ -50,3 +50,9 @@ errors          0           232
 sae_overruns    0           13
 write_q_moves   0           96
 ==============  ==========  ===========
+
+Later change
+------------
+
+The done gates of the columns and the completion tree were replaced by one timing column on the
+replica bitline, whose done gate is the one described here (the note on the timing column).

@@ -15,11 +15,11 @@ Part                                   Contents
 data column                            16 bitcells on bl and blb, the edge cells, the column (precharge,
                                        write driver, sense amplifier and output latch), 10 fF on q
 replica column                         16 replica cells, rows 0 and 1 on rwla and 2 and 3 on rwlb, the
-                                       edge cells, and 28 access gates of load on each replica wordline
-control and decoder                    control, row_decoder, completion, the eight predecoded address
+                                       edge cells, and the timing column on rbl
+control and decoder                    control, row_decoder, the eight predecoded address
                                        registers, the ce and we registers and the write clock gate
 other 15 columns                       their access gates on wl14 and wl15, and their gate loads on sae,
-                                       preb and wen, as single devices of the same total width
+                                       preb, wenb and isolate, as single devices of the same total width
 wires                                  the extracted array's capacitance on each wordline and replica
                                        wordline less that of the slice's own drawn cells, and the
                                        estimated wire loads of the columns and the top
@@ -94,3 +94,8 @@ slice's own drawn cells, and no estimate on the bitlines, whose 16 drawn cells a
 than the array's 5.8 fF. With these loads ``signoff sim signoff/obeline_bank.toml BENCH --corner
 ss,sf`` gave mean minus 3 sigma of 12.87% (ss) and 13.38% (sf) for far_cell_fast with 25 samples,
 and 99.69% (ss) and 96.97% (sf) for far_cell_lv with 20 samples. No sample read a wrong bit.
+
+Since the supply current was brought under its limit, the slice follows the macro: the replica
+wordlines carry no dummy gates and 4.2 fF of wire each (7.6 fF in the extraction less the two drawn
+replica cells), the timing column on rbl gives done, and the other columns' loads on sae, preb,
+wenb and isolate are those of the resized column.

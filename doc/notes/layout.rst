@@ -69,7 +69,7 @@ Array
 .. image:: ../img/array.png
 
 From the bottom, the rows are the edge row, rows 0 to 7, the tap row, rows 8 to 15 and the edge
-row. From the decoder side, the columns are the load margin, the left edge column, the replica
+row. From the decoder side, the columns are the feed margin, the left edge column, the replica
 column, data columns 0 to 15 and the right edge column. The instances and their connections are
 those of ip/array.sp. The bitlines of the edge columns are held at vdd through vias to the tap
 row's supply band.
@@ -77,13 +77,12 @@ row's supply band.
 The data wordlines run on met3 from the array's left edge over the edge and replica columns and
 drop to the met2 wordline at the centre of column 0. The replica wordlines enter on met2 at the
 left edge and run over the left edge column to the replica cells of rows 0 and 1 (rwla) and 2 and
-3 (rwlb). The replica cells of rows 4 to 15 have their wordline strapped to a ground rail. The
-load margin holds the dummy gates that give each replica wordline the gate load of a data
-wordline. The 28 access gates that the replica wordline lacks are drawn as four fingers of 3.85 um
-by 0.15 um, the same total width, and tools/make_array.py writes them so in the netlist. For the
-wire load, a met1 riser in the load margin takes rwla to the free wordline track of the lower edge
-row and rwlb to that of the upper edge row, and each runs along its track far enough (109.5 um
-and 99.5 um from the riser) to give it a data wordline's wiring.
+3 (rwlb). The replica cells of rows 4 to 15 have their wordline strapped to a ground rail. In the
+feed margin a met1 riser joins the two rows of each replica wordline. The replica wordlines carry
+only their own cells and this feed (7.6 fF of wiring each in the extraction, against 31.2 fF on a
+data wordline), because their driver in the control block is scaled to that light load (the note on
+the replica wordline's wire). Earlier drawings added 28 dummy access gates and a 100 um run beside
+an edge row to each, to copy a data wordline's load.
 
 ============================ ======= =========================================
 Port                         Layer   Label
@@ -96,7 +95,7 @@ vdd                          met2    tap row's supply band
 vss                          met2    ground rail below the tap row
 ============================ ======= =========================================
 
-The array measures 111.88 um by 26.08 um. Its 19 columns of 5.62 um and the 4.85 um load margin
+The array measures 111.88 um by 26.08 um. Its 19 columns of 5.62 um and the 4.85 um feed margin
 by 18 rows of 1.34 um and the tap row of 1.24 um give 111.6 um by 25.4 um, and the shared shapes
 that reach past the outer edges add the rest.
 

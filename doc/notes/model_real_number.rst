@@ -106,7 +106,8 @@ Planted fault
 -------------
 
 The fault sense_enable_driver_undersized leaves the sae driver at 0.84/1.68 um in place of 8/16
-um. The project row model_sense_window (the model's differential in fast mode at tt, at most 50%)
+um (5.5/11 um since the supply current was brought under its limit; the table is of the earlier
+driver). The project row model_sense_window (the model's differential in fast mode at tt, at most 50%)
 fails with it, and is met without it:
 
 =========  ====================  ==========  ==========  ==========

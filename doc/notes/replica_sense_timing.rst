@@ -137,3 +137,11 @@ tt while the ratio keeps a margin. The design keeps attempt 0: its access in low
 (3.09 ns in pattern_lv at tt) is far inside the 20 ns period at 50 MHz, and the full swing costs
 current only in a mode that has no current row. The plan's 35% target for low-voltage mode stays
 unmet.
+
+Later change
+------------
+
+To bring the supply current under its limit, the replica wordlines lost their copied load and rise
+on reads only, their driver was scaled to the light load, the sae driver is 5.5/11 um and rbl now
+carries the timing column's sense node and the resized column devices (the notes on the supply
+current, the replica wordline's wire and the timing column).

@@ -278,5 +278,107 @@ The long input inverters of the registers (the input hold note) raised idd_ua to
 (``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on a clean clone of the commit
 that adds them, schematic periphery, extracted array, errors 0, dv_far_pct 23.39%).
 
-The row stays on the list in signoff/pending with its best figure, 364.10 uA, before the long input
-inverters.
+The redesign that meets the limit
+---------------------------------
+
+A finer split
+~~~~~~~~~~~~~
+
+The split by block could not say which gate of a block drew its share, so a second split fed every
+device line of the periphery's blocks from its own supply. A scratch script took the deck and netlist
+of the pattern_fast run at tt (schematic periphery, extracted array) and moved the vdd terminal of
+each instance line of control, the registers, clock gates, predecoders, row decoder, isolation
+driver, completion and the column blocks onto a global node with its own source, which repeats the
+bench's supply ramp. The transient stops at 121 ns, after the cycles that idd_ua averages, and each
+source's charge is integrated over each of those cycles. The sources added up to 364.51 uA against
+the 365.64 uA of the full run (the window differs by the sampling of its ends). The same script
+then took each change below as an edit of that netlist, so every figure in the table is of one such
+121 ns run on the extracted array, at tt, with the read data checked at the end of each read
+cycle (no wrong word in any of them).
+
+The split showed what the loads already suggested: two replica wordlines each as costly as a data
+wordline (12.2 uA each), the precharge pull-ups (66 uA), the clock gates and register outputs
+(34 uA), the done gates of the columns (10.9 uA) and a set of drivers sized for loads that the
+columns no longer present.
+
+Screening runs
+~~~~~~~~~~~~~~
+
+Each row is one 121 ns run of the split netlist at tt, its idd over the same cycles as idd_ua. The
+first group changes one thing on the design of commit 2b0ee46 (364.51 uA in the same script); the
+second adds changes together.
+
+===  =====================================================================  =========  ===============
+No.  Change                                                                 idd (uA)   Kept
+===  =====================================================================  =========  ===============
+18   replica wordlines held low on writes, the write pulse from a chain of  348.87     yes
+     nine long-channel stages after go (attempt 15 again)
+19   replica wordlines without the copied load of a data wordline (28       350.23     yes, with 20
+     dummy access gates and a wire run of about 100 um each)
+20   19 with a replica wordline driver of 0.42 um nfet and 0.42 um pfet     340.10     yes, retuned
+     (with 18)
+21   precharge pull-ups of 0.42 um, the preb taper scaled to the load       359.68     yes
+22   done gate pull-ups of 0.42 um                                          360.27     yes
+23   write driver gated by the data: nor(wenb, d) into one 1 um pull-down   355.75     yes
+     a bitline, one shared enable pull-up a column
+24   sae driver 5.5/11 um, latch foot 1.0 um, sense output stacks 0.64 um   359.29     yes
+25   clock buffer 1.0/2.0 um and q driver 1.0/0.5 um                        361.72     q driver only
+26   slave pass gates 0.42 um and input inverter pfets 0.42 um in the       363.49     no: moves the
+     register banks                                                                    input window
+27   go driver 1.4/2.8 um, output latch's hold nand 0.84 um                 363.33     yes
+28   sense latch pair 1.0/0.3 um nfets and 0.5/0.3 um pfets, with the       357.72     yes
+     replica's sense-node load to match
+29   isolation driver 3.0/1.0 um with its select gates scaled               362.73     yes
+30   address clock gate 1.0/2.0 um and address register outputs             362.57     no: address
+     0.64/1.28 um                                                                      lines late
+31   write clock gate 1.5/3 um (on 18 to 29)                                -3.05      no: moves the
+                                                                                       input window
+32   isolation devices 0.5 um (on 18 to 29)                                 -1.65      yes
+33   output latch set side 0.64 um (on 18 to 29)                            -1.07      yes
+34   address register outputs 0.64/1.28 um (on 18 to 29)                    -4.10      no: wordline
+                                                                                       74 ps late
+35   precharge equalizer removed (in 36)                                    -          yes
+36   18 to 24, 25 (q driver), 27 to 29, 32, 33, 35                          298.04     yes
+37   36 with wlen gating the four high predecoded lines and 2-input row     291.86     yes
+     gates
+38   36 with done taken from one column in place of all 16                  288.58     as a timing
+                                                                                       column
+===  =====================================================================  =========  ===============
+
+Attempts 26, 30, 31 and 34 were left out. 26 and 31 change the registers or their clock, which
+would move the input setup and hold that the window benches measured. 30 and 34 slow the address
+lines or we_r, so that the data wordline rose 74 ps later against the replica, which still starts
+from go; in attempt 30 one read of the screening run saw its differential fall to a third.
+
+The design
+~~~~~~~~~~
+
+- The replica wordlines rise on reads only. A write's wordline is ended by a chain of nine
+  long-channel stages after go.
+- Each replica wordline carries its two replica cells and a short feed in the drawn array, in place
+  of the 28 dummy access gates and the 100 um run beside an edge row that copied a data wordline's
+  load. Its driver in the control block is scaled to that load: the row gate's nand with a 0.42 um
+  nfet and a 0.84 um pfet whose channel length sets the replica cells' start (the note on the replica
+  wordline's wire).
+- wlen enables the four lines of the high predecoded pair (a nand2 and an inverter each), and each
+  row gate is a nand2 of a low line and an enabled line. wlen drives four gates in place of 18, and
+  only the selected enabled line moves.
+- The write driver gates each bitline's pull-down by the data: nor(wenb, d) and nor(wenb, db) drive
+  one 1 um device each. The enable net carries a shared 0.84 um pull-up and two minimum pull-downs
+  a column in place of two 2 um stack devices.
+- The sense latch pair is 1.0/0.3 um (nfets) and 0.5/0.3 um (pfets). Its sense node rides on the
+  bitline during a read, so a smaller pair takes less charge from the bitline each read. The sense
+  offset at ss, 1.45 V stays at 3.5% of the supply (mean plus 3 sigma, 50 samples) against the 10%
+  limit.
+- done is taken from a timing column (the note on the timing column) in place of a done gate in
+  every column and the completion tree.
+- Precharge pull-ups, preb, sae, go, isolation and output-latch drivers are sized for their loads
+  (the sizes beside each device).
+
+Result
+~~~~~~
+
+``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on a scratch tree whose circuit is
+that of the commit that brings the current under the limit (it differs only in comments; schematic
+periphery, extracted array) gave idd_ua 283.24 uA, errors 0, dv_far_pct 36.94% and
+t_access_ns 1.781. The sign-off figures are in the results table of the README.
