@@ -64,3 +64,28 @@ modes (2.457 ns against the 4.0 ns limit, 5.001 ns against 10 ns), and the small
 sense enable is 18.71% of VDD at ss_hot, against the floor of 10%. No block stopped working or
 missed a row at any crossing, so no case was added as a row. The ten read runs took 11 min 33 s of
 wall time, two at a time.
+
+Again on the lower supply current
+---------------------------------
+
+Commit 8a7f168 changed the replica wordlines, the decoder, the column devices and the sense latch
+(the note on the supply current), so the read benches and sa_offset were run again at every
+crossing with ``BENCHES="read_fast read_lv sa_offset" tools/crossings/run.sh`` on its tree (schematic
+periphery, extracted array, nominal runs). rnm, hold and write_margin run the cell alone, which did
+not change, and were not run again.
+
+==========  ============  ============  ============  ============  ============  ============
+Corner      read_fast     read_fast     read_lv       read_lv       read errors   sa_offset
+            access (ns)   dv (%)        access (ns)   dv (%)                      (% of VDD)
+==========  ============  ============  ============  ============  ============  ============
+ss_hot      2.576         26.98         4.432         98.34         0             -0.004
+ff_cold     1.219         27.32         2.470         99.50         0             0.084
+ff_low      1.847         34.55         2.986         97.38         0             -0.004
+ss_rc_low   2.783         60.09         5.657         100.57        0             -0.392
+ff_rc_high  1.366         15.03         2.364         96.97         0             -0.004
+==========  ============  ============  ============  ============  ============  ============
+
+The slowest read is again ss_rc_low (2.783 ns against 4.0 ns, 5.657 ns against 10 ns). The smallest
+differential at sense enable is now 15.03% of VDD at ff_rc_high in fast mode, against the floor of
+10%: the lighter replica wordlines fire earlier against the data wordline when the transistors are
+fast and the wires slow. No run failed or missed a row, so no case was added as a row.
