@@ -40,15 +40,15 @@ xout qb q vdd vss ctl_inv wn=0.42 wp=0.84 $ output buffer
 .ends ctl_latch
 
 .subckt ctl_rwl_gate a b go rwl vdd vss
-* the row decoder's gate with its driver scaled down to the replica wordline's own light load (about
+* a three-input row gate with its driver scaled down to the replica wordline's own light load (about
 * 11 fF against a data wordline's 48 fF); the pull-up's channel length sets the replica cells' start,
 * and so the far cell's differential at sae (about 37% of the supply at tt in pattern_fast)
-xna sel go n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as in the row gate
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as in the row gate
-xnc n2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as in the row gate
-xpa sel go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, as in the row gate
-xpb sel b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, as in the row gate
-xpc sel a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, as in the row gate
+xna sel go n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times minimum
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times minimum
+xnc n2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times minimum
+xpa sel go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+xpb sel b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+xpc sel a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
 xdn rwl sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two replica cells and a short feed
 xdp rwl sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel slows the rise; 0.35 um left 10% at ff, 0.45 um gave 58% at tt
 .ends ctl_rwl_gate
@@ -99,7 +99,7 @@ xwx6 wx5 wx6 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per 
 xwx8 wx6 wx7 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx9 wx7 wx8 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
 xwx10 wx8 wx9 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xwx11 wx9 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, nine stages about as long as the replica's fire and six stages before
+xwx11 wx9 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel; the nine stages set the write's wordline width
 xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 
 * wordline enable, stopped from the fired latch on a read and by the extension on a write
@@ -116,7 +116,7 @@ xlv1 lv we_r nlv vdd vss ctl_nor2 $ second replica wordline on fast-mode reads o
 xrwa nwe firedb go rwla vdd vss ctl_rwl_gate
 xrwb nlv firedb go rwlb vdd vss ctl_rwl_gate
 
-* restore latch, set by completion on a read and by the extension on a write
+* restore latch, set by the timing column's done on a read and by the extension on a write
 xrs1 ext we_r wdone vdd vss ctl_nand2 $ low once a write is long enough
 xrs2 done ndone vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 xrs3 wdone ndone rset vdd vss ctl_nand2 $ restore request
@@ -130,7 +130,7 @@ xrc2 nread read vdd vss ctl_inv wn=0.84 wp=1.68 $ one large nand input
 * sense enable, from the detector through one gate and the driver
 * det sits next to the output because it arrives last in fast mode
 xsa1 det read swn saen vdd vss ctl_nand3 wn=3 wp=2.2 $ drives the sae driver at a fan-out of about 3
-xsa2 saen sae vdd vss ctl_inv wn=5.5 wp=11 $ 16 feet and 48 gate inputs, about 75 fF
+xsa2 saen sae vdd vss ctl_inv wn=5.5 wp=11 $ 17 feet and 51 gate inputs (16 columns and the timing column), about 80 fF
 
 * write enable, low while a write drives the bitlines
 xwn1 go we_r restoreb wenn vdd vss ctl_nand3 $ minimum nand3
