@@ -10,7 +10,7 @@ JOBS ?= 6
 # time on page misses otherwise (doc/notes/cpu_time.rst); the results are the same to the bit
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
-.PHONY: all generate build layout pattern test pytest signoff results crossings plots window study clean
+.PHONY: all generate build layout pattern test pytest signoff results crossings range plots window study clean
 
 all: build
 
@@ -54,6 +54,23 @@ results:
 # each block's shortest bench at the corners outside the locked set, two runs at a time; not in CI
 crossings: build layout
 	tools/crossings/run.sh
+
+# read_fast at every locked process at both ends of the supply and temperature ranges, written to
+# doc/notes/range.rst; not in CI. It starts one run for every 3.5 GiB of MemAvailable, at most one a core.
+RANGE := build/range
+RANGE_CORNERS ?= tt,ss,ff,sf,fs
+RANGE_VDD ?= 1.62,1.98
+RANGE_TEMP ?= -40,125
+ifndef RANGE_JOBS
+RANGE_JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { n = int($$2 / 3670016); print (n < cores ? n : cores) }' /proc/meminfo)
+endif
+RANGE_SIM = signoff sim $(CONFIG) read_fast --corner $(RANGE_CORNERS) --at vdd=$(RANGE_VDD) --at temp=$(RANGE_TEMP) -j $(RANGE_JOBS) --out $(RANGE)
+
+range: build layout
+	test "$(RANGE_JOBS)" -ge 1 || { echo "less than 3.5 GiB available for one macro run"; exit 1; }
+	$(RANGE_SIM) > $(RANGE).log 2>&1 || { cat $(RANGE).log; exit 1; }
+	cat $(RANGE).log
+	$(PYTHON) tools/range/table.py $(RANGE) doc/notes/range.rst --corner=$(RANGE_CORNERS) --vdd=$(RANGE_VDD) --temp=$(RANGE_TEMP) --command "$(RANGE_SIM)"
 
 # the datasheet's figures: access against supply and temperature at tt in both modes, and the
 # butterflies at every corner, two runs at a time; not in CI

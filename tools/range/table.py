@@ -1,0 +1,179 @@
+"""Writes the read_fast range sweep of `make range` as an RST note.
+
+Reads the post.log of every run under RUN/spec/read_fast, checks that each requested point ran
+exactly once and printed every figure, and exits non-zero otherwise.
+"""
+
+import argparse
+import itertools
+import re
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+BENCH = "read_fast"
+FIGURES = ["dv_far_pct", "t_access_ns", "t_wl_sae_ns", "errors"]
+KNOWN = set(FIGURES) | {"t_clk_wl_ns"}
+FOLDER = re.compile(r"^(?P<process>[a-z]+)_temp_(?P<temp>-?\d+(\.\d+)?)_vdd_(?P<vdd>\d+(\.\d+)?)$")
+LINE = re.compile(r"^(?P<name>\w+) = (?P<value>-?\d+(\.\d+)?([eE][-+]?\d+)?)$")
+NETLIST = "schematic periphery, extracted array"
+WIDTH = 100
+
+
+class RangeError(Exception):
+    pass
+
+
+def numbers(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise RangeError(f"not a list of numbers: {text}") from None
+
+
+def read_post(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = LINE.match(line.strip())
+        if not match or match["name"] not in KNOWN:
+            raise RangeError(f"{path}: unparsed line: {line}")
+        if match["name"] in figures:
+            raise RangeError(f"{path}: {match['name']} printed twice")
+        figures[match["name"]] = float(match["value"])
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise RangeError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_runs(run):
+    bench = Path(run) / "spec" / BENCH
+    if not bench.is_dir():
+        raise RangeError(f"{bench}: no such folder")
+    points = {}
+    for folder in sorted(bench.iterdir()):
+        match = FOLDER.match(folder.name)
+        if not folder.is_dir() or not match:
+            raise RangeError(f"{folder}: not a run folder of {BENCH}")
+        key = (match["process"], float(match["vdd"]), float(match["temp"]))
+        post = folder / "post.log"
+        if not post.is_file():
+            raise RangeError(f"{folder}: no post.log, the run did not finish")
+        points[key] = read_post(post)
+    return points
+
+
+def select(points, processes, supplies, temperatures):
+    wanted = list(itertools.product(processes, supplies, temperatures))
+    missing = [key for key in wanted if key not in points]
+    if missing:
+        raise RangeError("missing points: " + "; ".join(point_name(key) for key in missing))
+    extra = [key for key in points if key not in wanted]
+    if extra:
+        raise RangeError("points that were not asked for: " + "; ".join(point_name(key) for key in extra))
+    return [(key, points[key]) for key in wanted]
+
+
+def point_name(key):
+    process, vdd, temp = key
+    return f"{process} {vdd:g} V {temp:g} C"
+
+
+def wrap(text):
+    # keep numbers with their units on one line
+    text = re.sub(r" (V|C)\b", "\x00\\1", text)
+    return [line.replace("\x00", " ") for line in
+            textwrap.wrap(text, WIDTH, break_long_words=False, break_on_hyphens=False)]
+
+
+def extremes(rows):
+    values = np.array([figures["dv_far_pct"] for _, figures in rows])
+    return rows[int(np.argmin(values))], rows[int(np.argmax(values))]
+
+
+def table(rows):
+    header = ["Process", "VDD (V)", "Temp (C)", "dv_far_pct", "t_access_ns", "t_wl_sae_ns", "errors"]
+    cells = [[process, f"{vdd:.2f}", f"{temp:g}", f"{figures['dv_far_pct']:.2f}",
+              f"{figures['t_access_ns']:.3f}", f"{figures['t_wl_sae_ns']:.4f}", f"{figures['errors']:.0f}"]
+             for (process, vdd, temp), figures in rows]
+    widths = [max(len(text) for text in column) for column in zip(header, *cells)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    for row in cells:
+        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return lines
+
+
+def current_commit():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                  "ip", "benches", "obeline", "signoff", "tools/make_array.py",
+                                  "tools/draw_core.py"],
+                                 check=True, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RangeError(f"no commit for the figures: {error}") from None
+    return f"{commit} with uncommitted changes to the circuit" if changed else commit
+
+
+def note(rows, command, commit):
+    low, high = extremes(rows)
+    lines = [
+        ".. generated by tools/range/table.py (make range); rerun it to replace this file",
+        "",
+        "Read range of the fast mode",
+        "===========================",
+        "",
+    ]
+    lines += wrap(
+        "read_fast was run at each process, supply and temperature of the table below, the supply and "
+        "temperature set in place of the corner's own. dv_far_pct is the far cell's bitline "
+        "differential at sense enable in percent of VDD (the smaller of its reads), t_access_ns the "
+        "clock to the last valid output bit, and t_wl_sae_ns the far wordline's rise to sense "
+        "enable, both at half the supply. Every point is a nominal run with no mismatch.")
+    lines += [""] + wrap(f"The figures come from ``{command}`` at commit {commit} ({NETLIST}).") + [""]
+    lines += table(rows)
+    lines += [
+        "",
+    ]
+    lines += wrap(
+        f"The smallest differential is {low[1]['dv_far_pct']:.2f}% at {point_name(low[0])}, and the "
+        f"largest is {high[1]['dv_far_pct']:.2f}% at {point_name(high[0])}.") + [""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", help="the --out folder of the signoff sim")
+    parser.add_argument("output", help="the RST note to write")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", required=True)
+    parser.add_argument("--temp", required=True)
+    parser.add_argument("--command", required=True, help="the command that made the runs")
+    parser.add_argument("--commit", help="default: the checked-out commit")
+    args = parser.parse_args(argv)
+
+    try:
+        rows = select(read_runs(args.run), args.corner.split(","), numbers(args.vdd), numbers(args.temp))
+        commit = args.commit or current_commit()
+    except RangeError as error:
+        print(f"range: {error}", file=sys.stderr)
+        return 1
+
+    Path(args.output).write_text(note(rows, args.command, commit))
+    low, high = extremes(rows)
+    print(f"smallest dv_far_pct {low[1]['dv_far_pct']:.2f} at {point_name(low[0])}")
+    print(f"largest dv_far_pct {high[1]['dv_far_pct']:.2f} at {point_name(high[0])}")
+    print(f"wrote {args.output} from {len(rows)} points")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
