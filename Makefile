@@ -51,7 +51,8 @@ results:
 	test -n "$(RUN_LABEL)" || { echo "make results needs RUN_LABEL='what run made the figures'"; exit 1; }
 	$(PYTHON) tools/results_table.py build/signoff/obeline_bank/spec/values.csv "$(RUN_LABEL)"
 
-# each block's shortest bench at the corners outside the locked set, two runs at a time; not in CI
+# each block's shortest bench at the corners outside the locked set, and read_fast with every wire
+# capacitor scaled at ss and ff, two runs at a time; not in CI
 crossings: build layout
 	tools/crossings/run.sh
 

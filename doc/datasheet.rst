@@ -74,6 +74,9 @@ Operating conditions
 
 The array holds its data down to 1.2 V with the clock stopped or ce low (hold margin below).
 
+The res and cap settings of the corners select the kit's resistor and capacitor models, which no
+block of the macro uses, so they change no wire.
+
 Power-up and mode change
 ------------------------
 

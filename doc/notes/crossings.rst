@@ -4,19 +4,27 @@ Crossings outside the locked corners
 Design
 ------
 
-The locked corners pair slow process with cold and fast process with hot, at typical resistors
-and capacitors. The specification's ranges also allow the crossings below, which tools/crossings
-(``make crossings``) runs with each block's shortest bench, once, outside CI.
+The locked corners pair slow process with cold and fast process with hot. The specification's
+ranges also allow the crossings below, which tools/crossings (``make crossings``) runs with each
+block's shortest bench, once, outside CI.
 
-==========  =======  ======  ======  ===============  ===========================================
-Corner      Process  VDD     Temp    Resistors, caps  Purpose
-==========  =======  ======  ======  ===============  ===========================================
-ss_hot      ss       1.62 V  125 C   high             nfet stacks at their slowest
-ff_cold     ff       1.98 V  -40 C   low              pfet loads strongest against access devices
-ff_low      ff       1.62 V  125 C   low              fast and hot at the low-voltage supply
-ss_rc_low   ss       1.62 V  -40 C   low              passives fast against slow transistors
-ff_rc_high  ff       1.98 V  125 C   high             passives slow against fast transistors
-==========  =======  ======  ======  ===============  ===========================================
+The res and cap settings of a corner select the kit's resistor and capacitor models and the matching
+parameters of its high-voltage transistors. No block of the macro uses any of them, so res and cap
+change no wire in this design. Every wire load of the periphery is a fixed capacitor in its
+schematic, and the array's wires are the fixed capacitors of its extraction. ss_rc_low is therefore
+the locked ss corner and ff_rc_high the locked ff corner, and their figures are those of ss and ff.
+The spread of the wires was never simulated through these corners. It is run instead by
+read_fast_wires, with every wire capacitor scaled (Wires scaled, below).
+
+==========  =======  ======  ======  ========  ===========================================
+Corner      Process  VDD     Temp    res, cap  Purpose
+==========  =======  ======  ======  ========  ===========================================
+ss_hot      ss       1.62 V  125 C   high      nfet stacks at their slowest
+ff_cold     ff       1.98 V  -40 C   low       pfet loads strongest against access devices
+ff_low      ff       1.62 V  125 C   low       fast and hot at the low-voltage supply
+ss_rc_low   ss       1.62 V  -40 C   low       the locked ss corner
+ff_rc_high  ff       1.98 V  125 C   high      the locked ff corner
+==========  =======  ======  ======  ========  ===========================================
 
 The low-voltage benches run from vlv, which is 1.45 V at every crossing except ff_cold and
 ff_rc_high (1.65 V). The cell benches run at their rows' supplies, rnm, write_margin and sa_offset
@@ -45,8 +53,8 @@ ff_rc_high  309.21    474.93    500.65    -0.011
 ==========  ========  ========  ========  ==============
 
 The write margin bench's start state was correct at every crossing. ff_low and ff_rc_high give the
-same cell figures because the cell benches are DC sweeps of one cell, in which the resistor and
-capacitor corners have no effect.
+same cell figures because the cell benches run at their rows' supplies, so the two differ only in
+res and cap.
 
 ==========  ============  ============  ============  ============  ============  ============
 Corner      read_fast     read_fast     read_fast     read_lv       read_lv       read_lv
@@ -59,9 +67,9 @@ ss_rc_low   2.457         27.49         0             5.001         98.78       
 ff_rc_high  1.266         22.77         0             2.238         95.97         0
 ==========  ============  ============  ============  ============  ============  ============
 
-read_fast runs at the corner's VDD and read_lv at its vlv. The slowest read is ss_rc_low in both
-modes (2.457 ns against the 4.0 ns limit, 5.001 ns against 10 ns), and the smallest differential at
-sense enable is 18.71% of VDD at ss_hot, against the floor of 10%. No block stopped working or
+read_fast runs at the corner's VDD and read_lv at its vlv. The slowest read is ss_rc_low, which is
+the locked ss corner, in both modes (2.457 ns against the 4.0 ns limit, 5.001 ns against 10 ns), and
+the smallest differential at sense enable is 18.71% of VDD at ss_hot, against the floor of 10%. No block stopped working or
 missed a row at any crossing, so no case was added as a row. The ten read runs took 11 min 33 s of
 wall time, two at a time.
 
@@ -85,7 +93,73 @@ ss_rc_low   2.783         60.09         5.657         100.57        0           
 ff_rc_high  1.366         15.03         2.364         96.97         0             -0.004
 ==========  ============  ============  ============  ============  ============  ============
 
-The slowest read is again ss_rc_low (2.783 ns against 4.0 ns, 5.657 ns against 10 ns). The smallest
-differential at sense enable is now 15.03% of VDD at ff_rc_high in fast mode, against the floor of
-10%: the lighter replica wordlines fire earlier against the data wordline when the transistors are
-fast and the wires slow. No run failed or missed a row, so no case was added as a row.
+The slowest read is again ss_rc_low (2.783 ns against 4.0 ns, 5.657 ns against 10 ns), the same
+figures as the sign-off's access rows at ss. The smallest differential at sense enable is now 15.03%
+of VDD at ff_rc_high in fast mode, against the floor of 10%. ff_rc_high is the locked ff corner, so
+this is the differential of ff itself, where the lighter replica wordlines fire earlier against the
+data wordline. No run failed or missed a row, so no case was added as a row.
+
+Wires scaled
+------------
+
+read_fast_wires is read_fast with one more include, build/crossings/wires/wire_caps.sp, which
+tools/crossings/wires.py writes in every ``make crossings``, just before these runs, from the
+current ip/*.sp and the array's extraction. The extraction comes from ``signoff extract tools/crossings/wires.toml
+array``, and tools/crossings/run.sh checks after the runs that it equals the netlist that the runs
+simulated. Every wire capacitor gets a capacitor of (wire_scale - 1) times its value in parallel, on
+the same two nets under their flat names (xbank.xctl.go, xbank.xcol0.out, xbank.wl15), so that
+wire_scale scales every wire of the macro at once. The runs are made at the locked ss and ff corners
+with ``--at wire_scale=0.85,1,1.15``, and the runs at 1 repeat read_fast.
+
+The scaled capacitors are every capacitor of the periphery's schematics, which are all wire
+estimates, and every capacitor of the array's extraction with an end on a wordline, a replica
+wordline (rwla, rwlb), a bitline or the replica bitline (rbl). A coupling capacitor between two such
+nets is scaled once, and one from such a net to a cell node or a supply is scaled as well. The cells'
+own wiring and every device capacitance stay as they are. In the table, a capacitor between a
+wordline and a bitline is counted with the wordlines.
+
+==========================  ==========  ========
+Capacitors                  Count       Sum (fF)
+==========================  ==========  ========
+array, wordlines            2119        470.680
+array, bitlines             1167        136.669
+array, replica wordlines    25          12.927
+array, replica bitline      20          5.451
+column                      128         208.000
+row_decoder                 13          62.000
+obeline_bank                7           35.000
+clock_gate                  4           32.000
+control                     5           11.000
+timing_column               4           9.000
+==========================  ==========  ========
+
+The 0.85 case needs a negative capacitor. ngspice accepts one on a net reached by its hierarchical
+name, and tests/test_wires.py runs the generator on a small hierarchy and checks in ngspice that its
+capacitors at wire_scale 0.85 give the delays of the same circuit written with every wire at 0.85 of
+its value, within 0.1%. The net's total capacitance stays positive, because only part of each wire's
+capacitance is taken away. Note that ngspice gives no warning for a node name that does not exist,
+so the generator refuses a capacitor whose ends no device of its cell uses.
+
+The six runs were made with ``BENCHES=read_fast_wires tools/crossings/run.sh``, which runs
+``signoff sim tools/crossings/wires.toml read_fast_wires --corner ss,ff --at wire_scale=0.85,1,1.15
+-j 2 --out build/crossings/read_fast_wires``, on the circuit of commit 388ff87 (schematic
+periphery, extracted array, nominal runs). They took 5 min 8 s of wall time, two at a time.
+
+======  ==========  ===========  ==========  ===========  ===========  ======
+Corner  wire_scale  t_access_ns  dv_far_pct  t_wl_sae_ns  t_clk_wl_ns  errors
+======  ==========  ===========  ==========  ===========  ===========  ======
+ss      0.85        2.678        59.84       0.2170       1.8858       0
+ss      1           2.783        60.09       0.2452       1.9361       0
+ss      1.15        2.846        74.24       0.2970       1.9369       0
+ff      0.85        1.334        24.24       0.0490       0.9686       0
+ff      1           1.366        15.02       0.0333       1.0058       0
+ff      1.15        1.382        21.22       0.0519       1.0099       0
+======  ==========  ===========  ==========  ===========  ===========  ======
+
+The runs at 1 give the figures of read_fast, 2.783 ns at ss as in the sign-off's access row and
+1.3656 ns and 15.025% at ff as in the run of the same commit in Read range of the fast mode. The slowest read is
+2.846 ns at ss with the wires 15% heavier, against the 4.0 ns limit. The smallest differential is
+still the 15.02% of ff with the wires as drawn, and both scalings widen it at ff. At the last read of
+the far word, the far wordline rises 37 ps earlier with the lighter wires and 4 ps later with the
+heavier ones, while sense enable moves 21 ps earlier and 23 ps later. No run failed or read a bit
+wrong, so no case was added as a row.

@@ -1,0 +1,17 @@
+obeline_bank alternating reads of words 15 and 14, fast mode at vdd, every wire scaled by wire_scale
+.include ip/column.sp
+.include ip/obeline_bank.sp
+.include benches/stimulus/read_fast.sp
+.include build/crossings/wires/wire_caps.sp
+.param vsup={vdd}
+.save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
+.tran 10p 90n 0 100p uic
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata read_fast.data v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xbank.bl15) v(xbank.blb15) v(xbank.sae) v(xbank.wl15) i(vsupply)
+.endc
+.end
