@@ -8,14 +8,6 @@ The locked corners pair slow process with cold and fast process with hot. The sp
 ranges also allow the crossings below, which tools/crossings (``make crossings``) runs with each
 block's shortest bench, once, outside CI.
 
-The res and cap settings of a corner select the kit's resistor and capacitor models and the matching
-parameters of its high-voltage transistors. No block of the macro uses any of them, so res and cap
-change no wire in this design. Every wire load of the periphery is a fixed capacitor in its
-schematic, and the array's wires are the fixed capacitors of its extraction. ss_rc_low is therefore
-the locked ss corner and ff_rc_high the locked ff corner, and their figures are those of ss and ff.
-The spread of the wires was never simulated through these corners. It is run instead by
-read_fast_wires, with every wire capacitor scaled (Wires scaled, below).
-
 ==========  =======  ======  ======  ========  ===========================================
 Corner      Process  VDD     Temp    res, cap  Purpose
 ==========  =======  ======  ======  ========  ===========================================
@@ -31,6 +23,14 @@ ff_rc_high (1.65 V). The cell benches run at their rows' supplies, rnm, write_ma
 at 1.45 V and hold at 1.2 V, at the corner's process and temperature. Every figure is a nominal run,
 one sample and no mismatch, so it is compared with the locked limits only as a check that nothing
 stops working.
+
+The res and cap settings of a corner select the kit's resistor and capacitor models and the matching
+parameters of its high-voltage transistors. No block of the macro uses any of them, so res and cap
+change no wire in this design. Every wire load of the periphery is a fixed capacitor in its
+schematic, and the array's wires are the fixed capacitors of its extraction. ss_rc_low is therefore
+the locked ss corner and ff_rc_high the locked ff corner, and their figures are those of ss and ff.
+The spread of the wires was never simulated through these corners. It is run instead by
+read_fast_wires, with every wire capacitor scaled (Wires scaled, below).
 
 Result
 ------
@@ -138,7 +138,10 @@ name, and tests/test_wires.py runs the generator on a small hierarchy and checks
 capacitors at wire_scale 0.85 give the delays of the same circuit written with every wire at 0.85 of
 its value, within 0.1%. The net's total capacitance stays positive, because only part of each wire's
 capacitance is taken away. Note that ngspice gives no warning for a node name that does not exist,
-so the generator refuses a capacitor whose ends no device of its cell uses.
+so the generator refuses a capacitor whose ends no device of its cell uses. A copy of the ff run's
+deck at wire_scale 1, cut to a 2 ps transient that saves every node, listed the same 12592 node
+voltages in ngspice with and without the include, and all 743 nets of the generated capacitors among
+them, so no capacitor made a net of its own.
 
 The six runs were made with ``BENCHES=read_fast_wires tools/crossings/run.sh``, which runs
 ``signoff sim tools/crossings/wires.toml read_fast_wires --corner ss,ff --at wire_scale=0.85,1,1.15
