@@ -39,18 +39,17 @@ xgp f en m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 xout qb q vdd vss ctl_inv wn=0.42 wp=0.84 $ output buffer
 .ends ctl_latch
 
-.subckt ctl_rwl_gate a b go rwl vdd vss
-* a three-input row gate with its driver scaled down to the replica wordline's own light load (about
-* 11 fF against a data wordline's 48 fF); the pull-up's channel length sets the replica cells' start,
-* and so the far cell's differential at sae (about 37% of the supply at tt in pattern_fast)
-xna sel go n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times minimum
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times minimum
-xnc n2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times minimum
-xpa sel go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
-xpb sel b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
-xpc sel a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
-xdn rwl sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two replica cells and a short feed
-xdp rwl sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel slows the rise; 0.35 um left 10% at ff, 0.45 um gave 58% at tt
+* the row gate with half its driver, and half a data wordline's load on the replica wordline
+.subckt ctl_rwl_gate a b rwl vdd vss
+xna sel b n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate, b arrives last
+xnb n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate
+xpa sel b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate
+xpb sel a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate, a falls to end the replica wordline
+xdn rwl sel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the row driver
+xdp rwl sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the row driver
+xsln vss sel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy gate, so sel carries the row driver's 4.5 um
+xslp vdd sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ dummy gate, so sel carries the row driver's 4.5 um
+xwln vss rwl vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ eight access gates: with the four cells, half a data wordline's 32; the drawn feed is half its wire
 .ends ctl_rwl_gate
 
 .subckt control clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wenb sae vdd vss
@@ -60,33 +59,36 @@ xck1 clk clkn vdd vss ctl_inv wn=0.42 wp=0.84 $ first stage, minimum load on the
 xck2 clkn clkb vdd vss ctl_inv wn=1.5 wp=3 $ 11 flop clock pins, the write clock gate and wire, about 35 fF
 cclkn clkn vss 2f
 
-* dummy register toggles each access and trails every input register by four gates
+* dummy register toggles each access; with the lead below, go trails every input register by the
+* same gates as before
 xdummy tqb clkb tq tqb vdd vss dff
 xdm1 tq td1 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
-xdm2 td1 td2 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
-xdm3 td2 td3 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
-xdm4 td3 tqd vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
+xdm2 td1 tqd vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
 xdm5 tqd tqdn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the comparison
 
-* go is high while the dummy phase differs from the phase of the last finished access
+* go_early is high while the dummy phase differs from the phase of the last finished access
 xph tqd phen phenb ph phb vdd vss ctl_latch
 xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
 xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
 xx3 xa xb toggled vdd vss ctl_nand2 $ minimum nand
-xgo1 toggled ce_r ngo vdd vss ctl_nand2 wn=1.2 wp=1.2 $ drives the go driver at a fan-out of about 3.5
-xgo2 ngo go vdd vss ctl_inv wn=1.4 wp=2.8 $ go to six gates and the two replica wordline gates, about 15 fF
+xgo1 toggled ce_r ngo_early vdd vss ctl_nand2 $ the lead's first stage and the replica's start
+xgo2 ngo_early go_early vdd vss ctl_inv wn=0.42 wp=0.84 $ one replica wordline enable gate
+
+* lead: go follows go_early through copies of the detector, the sense enable gate and its driver, each
+* at its own fan-out and switching the same way, so that the replica wordlines lead the data wordline
+* by the delay from the detector to sae at every corner
+xld1 ngo_early ld1 vdd vss ctl_inv wn=0.42 wp=2.1 $ the detector's 1:5 skew, rising like det
+xld1n vss ld1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy gate, the detector's fan-out of about 2.8
+xld1p vdd ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ dummy gate, the detector's fan-out of about 2.8
+xld2 ld1 vdd ld2 vdd vss ctl_nand2 wn=0.54 wp=0.6 $ the sense enable gate's 2:2.2 at its fan-out of about 3.9
+xld3 ld2 go vdd vss ctl_inv wn=1.4 wp=2.8 $ the sense enable driver's 1:2, go to seven gates and wire, about 20 fF
+xgo3 go ngo vdd vss ctl_inv wn=0.64 wp=1.28 $ complement for the latch resets
 
 * replica detector and the fired latch
 xdet rbl det vdd vss ctl_inv wn=0.5 wp=2.5 $ single-gate detector, strong pull-up trips it early on the falling rbl
 xf1 ngo firedb fired vdd vss ctl_nor2 wn=0.42 wp=3.36 $ reset by the end of go, strong pull-up because fired ends the wordline
-xf2 det fired firedb vdd vss ctl_nor2 wn=1.26 wp=1.68 $ set by the detector, pulls down two replica wordline gates
-
-* low-voltage stretch
-* swn is high in fast mode, and in low-voltage mode once the chain has passed fired on
-xsd1 fired lv sd1 vdd vss ctl_nand2 $ enters the chain only while lv is high, so fast mode leaves it still
-xsd2 sd1 sd2 vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel for delay per stage
-xsd3 sd2 sdn vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel, even count keeps the polarity of sd1
-xsw lv sdn swn vdd vss ctl_nand2 $ high unless lv is set and the delay has not run out
+xf2 det fired firedb vdd vss ctl_nor2 wn=1.26 wp=1.68 $ set by the detector, ends the replica wordlines
+xlv1 fired lv fastb vdd vss ctl_nor2 $ the second replica wordline in fast mode only
 
 * write pulse: the replica stays low on a write, so a chain of long-channel stages from go sets the
 * wordline's width; the chain idles on reads, where rdstop ends the wordline
@@ -103,18 +105,25 @@ xwx11 wx9 ext vdd vss ctl_inv wn=0.42 wp=0.84 l=0.5 $ long channel; the nine sta
 xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 
 * wordline enable, stopped from the fired latch on a read and by the extension on a write
-* in low-voltage mode a read keeps its wordline through the stretch, so the differential still grows
 xwe1 we_r nwe vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
-xwl1 fired swn nwe rdstop vdd vss ctl_nand3 $ low once a read has fired
+xwl1 fired nwe rdstop vdd vss ctl_nand2 $ low once a read has fired
 xwl2 go rdstop extn wlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ strong pull-up, its rise ends the wordline
 xwl3 wlenb wlen vdd vss ctl_inv wn=0.64 wp=1.28 $ four nand2 inputs of the row decoder and the wire
 
-* replica wordlines on reads only, through the row gate with a driver for their light load, stopped by
-* the fired latch; they start from go, ahead of wlen and the row decoder, so that the lead covers the
-* detector and the sae driver
-xlv1 lv we_r nlv vdd vss ctl_nor2 $ second replica wordline on fast-mode reads only
-xrwa nwe firedb go rwla vdd vss ctl_rwl_gate
-xrwb nlv firedb go rwlb vdd vss ctl_rwl_gate
+* replica wordlines on reads only, from go_early through the row path's own gates: the wordline
+* enable gate, one enable stage of the row decoder and the row gate, each at its fan-out in the row
+* path; rwlb adds two cells in fast mode, so low-voltage mode discharges rbl at half the rate
+xrw1 go_early nwe firedb rwlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ as the wordline enable gate
+xrw2 rwlenb rwlen vdd vss ctl_inv wn=0.64 wp=1.28 $ as the wordline enable driver
+xrw2n vss rwlen vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ dummy gates: with the enable stage, wlen's four row enable inputs
+xrw2p vdd rwlen vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4 $ dummy gates: with the enable stage, wlen's four row enable inputs
+crwlen rwlen vss 9f $ wlen's wire in the row decoder and at the top
+xrw3 vdd rwlen rg vdd vss row_enable
+xrw3n vss rg vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ dummy gates: with the two replica row gates, an enabled line's four
+xrw3p vdd rg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ dummy gates: with the two replica row gates, an enabled line's four
+crg rg vss 2f $ an enabled line's wire
+xrwa firedb rg rwla vdd vss ctl_rwl_gate
+xrwb fastb rg rwlb vdd vss ctl_rwl_gate
 
 * restore latch, set by the timing column's done on a read and by the extension on a write
 xrs1 ext we_r wdone vdd vss ctl_nand2 $ low once a write is long enough
@@ -128,8 +137,8 @@ xrc1 go nwe restoreb nread vdd vss ctl_nand3 $ minimum nand3
 xrc2 nread read vdd vss ctl_inv wn=0.84 wp=1.68 $ one large nand input
 
 * sense enable, from the detector through one gate and the driver
-* det sits next to the output because it arrives last in fast mode
-xsa1 det read swn saen vdd vss ctl_nand3 wn=3 wp=2.2 $ drives the sae driver at a fan-out of about 3
+* det sits next to the output because it arrives last
+xsa1 det read saen vdd vss ctl_nand2 wn=2 wp=2.2 $ drives the sae driver at a fan-out of about 3.9
 xsa2 saen sae vdd vss ctl_inv wn=5.5 wp=11 $ 17 feet and 51 gate inputs (16 columns and the timing column), about 80 fF
 
 * write enable, low while a write drives the bitlines

@@ -42,7 +42,7 @@ SITES = {
 }
 
 # ip blocks of the slice; array.sp and the macro's top level are not part of it
-BLOCKS = ["dff", "dff_bank", "clock_gate", "control", "row_decoder", "wordline_gate", "done_gate",
+BLOCKS = ["dff", "dff_bank", "clock_gate", "control", "row_enable", "row_decoder", "wordline_gate", "done_gate",
           "bitcell", "replica_cell", "edge_cell", "isolation_driver", "precharge", "write_driver",
           "sense_latch", "sense_amp", "dout_latch", "timing_column", "column"]
 
