@@ -36,7 +36,7 @@ xr11 bl blb wl11 vdd vss bitcell
 xr12 bl blb wl12 vdd vss bitcell
 xr13 bl blb wl13 vdd vss bitcell
 xr14 bl blb wl14 vdd vss bitcell
-xr15 bl blb wl15 vdd vss bitcell
+* row 15, the far cell, is placed by each deck
 xtop bl blb vdd vss edge_cell
 xiso sae we_r ce_r isolate vdd vss isolation_driver
 xtim rbl isolate sae done vdd vss timing_column

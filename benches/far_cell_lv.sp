@@ -1,6 +1,7 @@
 obeline_bank far column, word 15 read after word 14, low-voltage mode at vlv
 .include ip/column.sp
 .include benches/far_cell_column.sp
+xr15 bl blb wl15 vdd vss bitcell
 .param vsup={vlv}
 
 * supply ramp, then ce low for two rising edges

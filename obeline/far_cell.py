@@ -1,6 +1,6 @@
 """Differential of the far column at sense enable, from the far_cell benches.
 
-python3 -m obeline.far_cell fast|lv reads $SIGNOFF_DIR/far_cell_MODE.data and prints
+python3 -m obeline.far_cell fast|lv|weak reads $SIGNOFF_DIR/far_cell_MODE.data and prints
 `dv_far_pct = value` and `errors = count`.
 """
 
@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .pattern import WaveformError, Waveforms, supply
 
-PERIOD_NS = {"fast": 10.0, "lv": 20.0}
+PERIOD_NS = {"fast": 10.0, "lv": 20.0, "weak": 10.0}
 SAMPLE_BEFORE_EDGE_NS = 0.2
 
 # rising clock edges 3 to 6 read words 14, 15, 14 and 15 of the last column; edge 7 is idle
@@ -68,7 +68,7 @@ def figures(mode, waves):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in PERIOD_NS:
-        sys.exit("usage: python3 -m obeline.far_cell fast|lv")
+        sys.exit("usage: python3 -m obeline.far_cell fast|lv|weak")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")
