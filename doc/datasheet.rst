@@ -9,10 +9,15 @@ path, so that reads in low-voltage mode keep a large bitline differential at the
 A March C- self-test controller with a test multiplexer on the macro's inputs is supplied as
 synthesisable SystemVerilog.
 
-Each figure below names the run that made it and the view that was simulated: the model (the
-real-number SystemVerilog model), the schematic (hand-written SPICE), or extracted (the drawn core,
-capacitance only). The macro benches simulate the periphery from its schematic and the array with
-its bitcell, replica, edge and tap cells from its extraction.
+Each figure below names the run that made it and the netlist that was simulated: the model (the
+real-number SystemVerilog model), the schematic (hand-written SPICE), or extracted (the drawn core
+from Magic, capacitance only). The macro benches simulate the periphery from its schematic and the
+array with its bitcell, replica, edge and tap cells from its extraction, which the Netlist column of
+the results table marks as extracted array, schematic periphery. The column benches (far_cell_fast,
+far_cell_lv) instance the extracted bitcell, replica and edge cells of one column with a schematic
+periphery (extracted array cells, schematic periphery). The cell benches run the extracted bitcell
+alone, and sa_offset runs the schematic sense amplifier. The self-test controller's rows are marked
+RTL for its bench and routed layout for its flow.
 
 Ports
 -----

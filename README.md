@@ -88,11 +88,19 @@ Figures from the sign-off run of .ci/run on a clean clone of commit 8a7f168, 25 
 
 <!-- end of results -->
 
-In the Netlist column, schematic marks a bench with blocks simulated from their SPICE netlists. In
-the macro and column benches those are the periphery, while the array with its bitcell, replica,
-edge and tap cells is the extracted drawing (capacitance only). configured marks the cell benches
-(rnm, hold, write_margin), which ran the bitcell as extracted by Magic. sa_offset runs the
-schematic sense amplifier.
+The Netlist column gives what each row simulated, as tools/results_table.py finds it from the
+row's bench and the layouts that the sign-off configuration lists. Extracted means the drawn core
+from Magic, capacitance only.
+
+| Netlist | Benches |
+|---|---|
+| extracted array, schematic periphery | the macro benches: the array with its bitcell, replica, edge and tap cells from the extracted drawing, the decoder, control and columns from their SPICE netlists |
+| extracted array cells, schematic periphery | the column benches (far_cell_fast, far_cell_lv), which instance the extracted bitcell, replica and edge cells of one column with the schematic control, decoder and column |
+| extracted bitcell | the cell benches (rnm, hold, write_margin) |
+| schematic | sa_offset, the sense amplifier from its SPICE netlist |
+| model | the real-number model's rows: the model run in Icarus, with its parameters from the column benches and its access time compared with the macro's |
+| RTL | the controller's self-checking bench, its SystemVerilog run against the model |
+| routed layout | the controller's rows from the OpenROAD flow |
 
 ## Core layout
 
