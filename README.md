@@ -133,11 +133,15 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/), a
 
     make test
 
-The sign-off runs six simulations at a time (`make test JOBS=6`, the default), because one macro
-transient holds about 3.3 GB of memory. The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`
-unless the environment sets it, so that ngspice's memory lies on transparent huge pages (where the
-kernel allows them on request); with four macro runs at a time each then took about 40% less time,
-with the same waveforms (doc/notes/cpu_time.rst).
+The sign-off runs as many simulations at a time as the machine has cores, or one for every 3.5 GB
+of MemAvailable in /proc/meminfo if that is fewer, and at least one. One macro transient holds about
+3.3 GB, and a run that the kernel kills for want of memory fails the sign-off. make prints the number
+that it chose and why, and `make test JOBS=N` sets it instead.
+
+The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` unless the environment sets it, so that
+ngspice's memory lies on transparent huge pages (where the kernel allows them on request); with four
+macro runs at a time each then took about 40% less time, with the same waveforms
+(doc/notes/cpu_time.rst).
 
 `make layout` draws the core (the bitcell, replica, edge and tap cells and the array) into
 build/layout/, one GDS for each. `make test` draws it before the sign-off, and
