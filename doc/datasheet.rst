@@ -669,10 +669,16 @@ Not covered
 - The periphery (decoder, control, columns and their wiring) is not drawn, so no row runs on an
   extracted periphery, and the macro has no total area.
 - Noise is not simulated, as ngspice's devices are silent in transient. The margins stand for it.
-- Mismatch covers the bitcell, the sense amplifier and the far column's cells and sense amplifier.
-  The control and the replica column run without mismatch. The far cell's differential is steep in
-  the channel length of the replica wordline driver's pull-up (the note on the replica wordline's
-  wire), and that device was never run under mismatch.
+- Mismatch is simulated in the cell benches, the sense amplifier's bench and the far column
+  benches, not in the whole macro. A sample of far_cell_fast or far_cell_lv draws mismatch on every
+  device of its column slice, the registers, decoder, control block, replica wordline drivers and
+  replica cells included. The two sample decks of ``signoff sim signoff/obeline_bank.toml
+  far_cell_fast --corner ss --samples 2`` on commit 388ff87 were read. They set MC_MM_SWITCH = 1
+  with the kit's continuous models and a seed of their own, and every device of the slice, the
+  extracted cells' included, is the kit's nfet_01v8 or pfet_01v8. far_cell_lv includes the same
+  slice, and its decks were not read. The replica wordline driver's pull-up, in whose channel length
+  the far cell's differential is steep (the note on the replica wordline's wire), is therefore under
+  mismatch in the far_cell_mismatch rows at ss and sf.
 - Setup and hold were found at ss and ff only, in steps of 0.05 ns (fast mode) and 0.05 to 0.2 ns
   (low-voltage mode), with every input switching together.
 - The bridge study covers one cell of one column at one corner, sites on q's side only, and no
