@@ -84,8 +84,10 @@ plots: build layout
 	$(PYTHON) tools/plot_layout.py build/layout/bitcell.gds bitcell doc/img/bitcell.png 900
 	$(PYTHON) tools/plot_layout.py build/layout/array.gds array doc/img/array.png 1400
 
-# setup and hold of the pins at ss and ff in both modes: every pin changes shift ns ahead of the
-# next edge, at shifts near zero (setup) and near the period (hold); 48 macro runs, not in CI
+# setup and hold of the pins at ss and ff in both modes, setup at ss and sf at 125 C and hold at fs:
+# every pin changes shift ns ahead of the next edge, at shifts near zero (setup) and near the period
+# (hold); the hot and fs points only at the shifts either side of their boundaries; 52 macro runs,
+# not in CI
 WINDOW := build/window
 WINDOW_SIM := SIGNOFF_DIR=$(CURDIR) signoff sim tools/window/window.toml
 
@@ -93,8 +95,16 @@ window: build layout
 	mkdir -p $(WINDOW)
 	$(WINDOW_SIM) window_fast --corner ss,ff --at shift=0.3,0.25,0.2,0.15,0.1,0.05,9.8,9.85,9.9,9.95 -j 2 --out $(WINDOW)/fast > $(WINDOW)/fast.log
 	$(WINDOW_SIM) window_lv --corner ss,ff --at shift=0.7,0.5,0.4,0.3,0.2,0.1,19.8,19.85,19.9,19.95 -j 2 --out $(WINDOW)/lv > $(WINDOW)/lv.log
+	$(WINDOW_SIM) window_fast --corner ss_hot,sf --at shift=0.2,0.15 -j 2 --out $(WINDOW)/fast_hot > $(WINDOW)/fast_hot.log
+	$(WINDOW_SIM) window_lv --corner ss_hot,sf --at shift=0.25,0.2 -j 2 --out $(WINDOW)/lv_hot > $(WINDOW)/lv_hot.log
+	$(WINDOW_SIM) window_fast --corner fs --at shift=9.85,9.9 -j 2 --out $(WINDOW)/fast_fs > $(WINDOW)/fast_fs.log
+	$(WINDOW_SIM) window_lv --corner fs --at shift=19.85,19.9 -j 2 --out $(WINDOW)/lv_fs > $(WINDOW)/lv_fs.log
 	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast.log 10
 	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv.log 20
+	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast_hot.log 10 setup
+	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv_hot.log 20 setup
+	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast_fs.log 10 hold
+	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv_fs.log 20 hold
 
 # the resistive-bridge study of one column, three runs at a time; not in CI
 study:

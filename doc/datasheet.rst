@@ -119,11 +119,13 @@ holds until the next read.
    * - setup of every input
      - 0.30 ns
      - 0.50 ns
-     - ``make window`` on the circuit of commit 75ef91c, worse of ss and ff
+     - window benches, worst of ss and ff (commits 75ef91c and 8a7f168) and of ss and sf at 125 C
+       (commit 388ff87), found at ss, -40 C
    * - hold of every input
      - 0.15 ns
      - 0.20 ns
-     - ``make window`` on the circuit of commit 75ef91c, worse of ss and ff
+     - window benches, worst of ss and ff (commits 75ef91c and 8a7f168) and of fs at -40 C (commit
+       388ff87), found at ss, -40 C
 
 Setup and hold were found with the window benches (tools/window/window.toml), which run the macro
 (schematic periphery, extracted array) through writes and reads in which every pin changes at
@@ -140,39 +142,112 @@ Its window benches were run again at ss only, at the times on either side of eac
 0.20 ns read back every word and the next times tested failed, as on commit 75ef91c. The ff corner
 and the other times were not run again.
 
+The long input inverters of the registers are slowest hot, and hold may be worst at fs, -40 C, so
+the circuit of commit 388ff87 was run for setup at ss and sf at 125 C and for hold at fs at -40 C,
+in both modes. ss_hot is the ss corner of tools/window/window.toml at 125 C. The times started at
+the published figures and stepped by 0.05 ns until a run failed, one command for each pair of
+times, run from the project's root with SIGNOFF_DIR set to it as ``make window`` does, and each
+into its own ``--out`` folder::
+
+   signoff sim tools/window/window.toml window_fast --corner ss_hot,sf --at shift=0.3,0.25 -j 2
+   signoff sim tools/window/window.toml window_fast --corner ss_hot,sf --at shift=0.2,0.15 -j 2
+   signoff sim tools/window/window.toml window_lv --corner ss_hot,sf --at shift=0.5,0.45 -j 2
+   signoff sim tools/window/window.toml window_lv --corner ss_hot,sf --at shift=0.4,0.35 -j 2
+   signoff sim tools/window/window.toml window_lv --corner ss_hot,sf --at shift=0.3,0.25 -j 2
+   signoff sim tools/window/window.toml window_lv --corner ss_hot,sf --at shift=0.2,0.15 -j 2
+   signoff sim tools/window/window.toml window_fast --corner fs --at shift=9.85,9.9 -j 2
+   signoff sim tools/window/window.toml window_lv --corner fs --at shift=19.8,19.85 -j 2
+   signoff sim tools/window/window.toml window_lv --corner fs --at shift=19.9,19.95 -j 2
+
+At these points every time tested down to the figure in the table below read back every word, and
+every shorter time tested failed. ``make window`` runs these points again at the two times either
+side of each boundary.
+
 .. list-table::
    :header-rows: 1
 
    * - Mode
      - Corner
+     - Circuit
      - Setup
      - Fails at
      - Hold
      - Fails at
    * - fast
      - ss, -40 C, 1.62 V
+     - 75ef91c, 8a7f168
      - 0.30 ns
      - 0.25 ns
      - 0.15 ns
      - 0.10 ns
    * - fast
      - ff, 125 C, 1.98 V
+     - 75ef91c
      - 0.10 ns
      - 0.05 ns
      - 0.10 ns
      - 0.05 ns
+   * - fast
+     - ss, 125 C, 1.62 V
+     - 388ff87
+     - 0.20 ns
+     - 0.15 ns
+     - not run
+     -
+   * - fast
+     - sf, 125 C, 1.62 V
+     - 388ff87
+     - 0.20 ns
+     - 0.15 ns
+     - not run
+     -
+   * - fast
+     - fs, -40 C, 1.62 V
+     - 388ff87
+     - not run
+     -
+     - 0.15 ns
+     - 0.10 ns
    * - low-voltage
      - ss, -40 C, 1.45 V
+     - 75ef91c, 8a7f168
      - 0.50 ns
      - 0.40 ns
      - 0.20 ns
      - 0.15 ns
    * - low-voltage
      - ff, 125 C, 1.65 V
+     - 75ef91c
      - 0.20 ns
      - 0.10 ns
      - 0.10 ns
      - 0.05 ns
+   * - low-voltage
+     - ss, 125 C, 1.45 V
+     - 388ff87
+     - 0.25 ns
+     - 0.20 ns
+     - not run
+     -
+   * - low-voltage
+     - sf, 125 C, 1.45 V
+     - 388ff87
+     - 0.25 ns
+     - 0.20 ns
+     - not run
+     -
+   * - low-voltage
+     - fs, -40 C, 1.45 V
+     - 388ff87
+     - not run
+     -
+     - 0.15 ns
+     - 0.10 ns
+
+Setup at 125 C came out shorter than at ss, -40 C in both modes, and hold at fs equal to (fast
+mode) or shorter than (low-voltage mode) the hold at ss, -40 C, so the worst points and the
+published figures are those of ss, -40 C. Every point lies within the first budgets of 0.3 ns setup
+(fast mode), 0.7 ns setup (low-voltage mode) and 0.2 ns hold.
 
 The clock reaches the input registers through the clock buffer and the clock gates, while the pins
 reach them directly or through a predecoder. The input inverter of every register has a long
@@ -679,8 +754,9 @@ Not covered
   slice, and its decks were not read. The replica wordline driver's pull-up, in whose channel length
   the far cell's differential is steep (the note on the replica wordline's wire), is therefore under
   mismatch in the far_cell_mismatch rows at ss and sf.
-- Setup and hold were found at ss and ff only, in steps of 0.05 ns (fast mode) and 0.05 to 0.2 ns
-  (low-voltage mode), with every input switching together.
+- Setup and hold were found at ss (-40 C) and ff, setup also at ss and sf at 125 C and hold at fs
+  (-40 C), in steps of 0.05 ns (fast mode) and 0.05 to 0.2 ns (low-voltage mode), with every input
+  switching together. Setup was not run at fs, hold not at ss or sf at 125 C, and neither at tt.
 - The bridge study covers one cell of one column at one corner, sites on q's side only, and no
   bridge between cells of two columns.
 - The controller's layout was routed and checked for routing DRC and antennas. It had no

@@ -1,7 +1,8 @@
 """Setup and hold of the pins from the window benches, and the figures that `signoff sim` prints.
 
-python3 -m obeline.window LOG PERIOD_NS prints, for each corner of the log, the setup and hold
-times that the runs at the tested shifts bound.
+python3 -m obeline.window BENCH LOG PERIOD_NS [setup|hold] prints, for each corner of the log, the
+setup and hold times that the runs at the tested shifts bound. Naming one side requires only that
+side's runs at every corner, for corners where only setup or only hold was run.
 """
 import re
 import sys
@@ -55,39 +56,45 @@ def edge(errors_by_time):
     return passed, False
 
 
-def window(runs, period_ns):
-    """{corner: (setup_ns, bounded, hold_ns, bounded)} from window runs at several shifts.
+SIDES = ("setup", "hold")
+
+
+def window(runs, period_ns, sides=SIDES):
+    """{corner: {side: (time_ns, bounded)}} from window runs at several shifts.
 
     A shift under half the period tests setup (the pins change that long before the edge); one
-    over it tests hold (they change period - shift after the edge before)."""
-    setup, hold = defaultdict(dict), defaultdict(dict)
+    over it tests hold (they change period - shift after the edge before). Every corner must have
+    runs of each side in sides, and gets the sides that it has runs of."""
+    tested = {side: defaultdict(dict) for side in SIDES}
     for corner, settings, figures in runs:
         if "shift" not in settings or "errors" not in figures:
             raise ValueError(f"{corner}: a run without shift or errors")
         shift = settings["shift"]
         if shift < period_ns / 2:
-            setup[corner][round(shift, 6)] = figures["errors"]
+            tested["setup"][corner][round(shift, 6)] = figures["errors"]
         else:
-            hold[corner][round(period_ns - shift, 6)] = figures["errors"]
+            tested["hold"][corner][round(period_ns - shift, 6)] = figures["errors"]
     result = {}
-    for corner in sorted(set(setup) | set(hold)):
-        if corner not in setup or corner not in hold:
-            raise ValueError(f"{corner}: setup or hold runs missing")
-        result[corner] = edge(setup[corner]) + edge(hold[corner])
+    for corner in sorted(set(tested["setup"]) | set(tested["hold"])):
+        for side in sides:
+            if corner not in tested[side]:
+                raise ValueError(f"{corner}: {side} runs missing")
+        result[corner] = {side: edge(tested[side][corner]) for side in SIDES if corner in tested[side]}
     return result
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: python3 -m obeline.window BENCH LOG PERIOD_NS")
+    if len(argv) not in (4, 5) or (len(argv) == 5 and argv[4] not in SIDES):
+        sys.exit("usage: python3 -m obeline.window BENCH LOG PERIOD_NS [setup|hold]")
     bench, log, period = argv[1], Path(argv[2]), float(argv[3])
+    sides = (argv[4],) if len(argv) == 5 else SIDES
     try:
-        result = window(printed_figures(log.read_text(), bench), period)
+        result = window(printed_figures(log.read_text(), bench), period, sides)
     except (OSError, ValueError) as error:
         sys.exit(f"{log}: {error}")
-    for corner, (setup, setup_bounded, hold, hold_bounded) in result.items():
-        print(f"{bench} {corner}: setup_ns = {setup:g}{'' if setup_bounded else ' or less'}, "
-              f"hold_ns = {hold:g}{'' if hold_bounded else ' or less'}")
+    for corner, found in result.items():
+        figures = [f"{side}_ns = {time:g}{'' if bounded else ' or less'}" for side, (time, bounded) in found.items()]
+        print(f"{bench} {corner}: {', '.join(figures)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import pytest
 
-from obeline.window import edge, printed_figures, window
+from obeline.window import edge, main, printed_figures, window
 
 LOG = """window_fast ss shift=0.3: errors=0, t_access_ns=2.4100
 window_fast ss shift=0.1: errors=0, t_access_ns=2.4000
@@ -14,7 +14,7 @@ Not a sign-off. Schematic of predecoder and 7 more; runs in build/x/spec
 
 def test_known_window():
     result = window(printed_figures(LOG, "window_fast"), 10.0)
-    setup, setup_bounded, hold, hold_bounded = result["ss"]
+    (setup, setup_bounded), (hold, hold_bounded) = result["ss"]["setup"], result["ss"]["hold"]
     assert setup == pytest.approx(0.1) and setup_bounded
     assert hold == pytest.approx(0.1) and hold_bounded
 
@@ -54,3 +54,27 @@ def test_missing_hold_runs_fail():
     setup_only = "\n".join(LOG.splitlines()[:3])
     with pytest.raises(ValueError):
         window(printed_figures(setup_only, "window_fast"), 10.0)
+
+
+def test_one_side_at_a_corner():
+    setup_only = "\n".join(LOG.splitlines()[:3])
+    result = window(printed_figures(setup_only, "window_fast"), 10.0, sides=("setup",))
+    assert result["ss"] == {"setup": (pytest.approx(0.1), True)}
+    hold_only = "\n".join(LOG.splitlines()[3:6])
+    result = window(printed_figures(hold_only, "window_fast"), 10.0, sides=("hold",))
+    assert result["ss"] == {"hold": (pytest.approx(0.1), True)}
+
+
+def test_corner_without_the_named_side_fails():
+    hold_only = "\n".join(LOG.splitlines()[3:6])
+    with pytest.raises(ValueError):
+        window(printed_figures(hold_only, "window_fast"), 10.0, sides=("setup",))
+
+
+def test_command_line(tmp_path, capsys):
+    log = tmp_path / "fast.log"
+    log.write_text("\n".join(LOG.splitlines()[:3]) + "\n")
+    main(["window", "window_fast", str(log), "10", "setup"])
+    assert capsys.readouterr().out == "window_fast ss: setup_ns = 0.1\n"
+    with pytest.raises(SystemExit):
+        main(["window", "window_fast", str(log), "10"])

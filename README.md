@@ -164,8 +164,9 @@ status of each row in its report.json, naming that run by the label.
 `make plots` runs the read benches over supply and temperature at tt and the butterflies at every
 corner, and draws the datasheet's figures into doc/img/ (tools/datasheet_plots.py, with
 tools/plot.py, which renders a plot through KLayout). `make window` finds the setup and hold of the
-pins at ss and ff in both modes from the window benches of tools/window/window.toml. Neither is part
-of CI; the datasheet records their results.
+pins at ss and ff in both modes, the setup at ss and sf at 125 C and the hold at fs, -40 C, from the
+window benches of tools/window/window.toml. Neither is part of CI; the datasheet records their
+results.
 
 `make study` runs the resistive-bridge study of one column (study/bridge.py, about 23 minutes on
 three cores), which gates nothing; doc/bridge_study.rst records its results.
