@@ -3,8 +3,22 @@ CONFIG := signoff/obeline_bank.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-# a macro run holds about 3.3 GB, so six at a time fit in 24 GB with 4 GB to spare
-JOBS ?= 6
+# runs at a time: the cores, or one for every 3.5 GB of available memory if that is fewer, because a
+# macro run holds about 3.3 GB and the kernel kills runs once memory runs out; JOBS=N overrides it
+CORES := $(shell nproc)
+AVAILABLE_GB := $(shell awk '/^MemAvailable:/ {printf "%.1f", $$2 / 1048576}' /proc/meminfo)
+ifeq ($(origin JOBS),undefined)
+ifeq ($(and $(CORES),$(AVAILABLE_GB)),)
+$(error no core count or MemAvailable to choose JOBS from; set JOBS)
+endif
+JOBS := $(shell awk -v cores=$(CORES) -v gb=$(AVAILABLE_GB) 'BEGIN {jobs = int(gb / 3.5); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}')
+JOBS_REASON := the smaller of $(CORES) cores and $(AVAILABLE_GB) GB available over 3.5 GB a run, at least 1
+else
+JOBS_REASON := JOBS set by the caller; $(CORES) cores, $(AVAILABLE_GB) GB available
+endif
+ifneq ($(filter signoff test,$(MAKECMDGOALS)),)
+$(info signoff runs at a time: JOBS=$(JOBS), $(JOBS_REASON))
+endif
 
 # ngspice's memory on transparent huge pages: several macro runs at a time spend most of their
 # time on page misses otherwise (doc/notes/cpu_time.rst); the results are the same to the bit
@@ -88,8 +102,10 @@ plots: build layout
 	$(PYTHON) tools/plot_layout.py build/layout/bitcell.gds bitcell doc/img/bitcell.png 900
 	$(PYTHON) tools/plot_layout.py build/layout/array.gds array doc/img/array.png 1400
 
-# setup and hold of the pins at ss and ff in both modes: every pin changes shift ns ahead of the
-# next edge, at shifts near zero (setup) and near the period (hold); 48 macro runs, not in CI
+# setup and hold of the pins at ss and ff in both modes, setup at ss and sf at 125 C and hold at fs:
+# every pin changes shift ns ahead of the next edge, at shifts near zero (setup) and near the period
+# (hold); the hot and fs points only at the shifts either side of their boundaries; 52 macro runs,
+# not in CI
 WINDOW := build/window
 WINDOW_SIM := SIGNOFF_DIR=$(CURDIR) signoff sim tools/window/window.toml
 
@@ -97,8 +113,16 @@ window: build layout
 	mkdir -p $(WINDOW)
 	$(WINDOW_SIM) window_fast --corner ss,ff --at shift=0.3,0.25,0.2,0.15,0.1,0.05,9.8,9.85,9.9,9.95 -j 2 --out $(WINDOW)/fast > $(WINDOW)/fast.log
 	$(WINDOW_SIM) window_lv --corner ss,ff --at shift=0.7,0.5,0.4,0.3,0.2,0.1,19.8,19.85,19.9,19.95 -j 2 --out $(WINDOW)/lv > $(WINDOW)/lv.log
+	$(WINDOW_SIM) window_fast --corner ss_hot,sf --at shift=0.2,0.15 -j 2 --out $(WINDOW)/fast_hot > $(WINDOW)/fast_hot.log
+	$(WINDOW_SIM) window_lv --corner ss_hot,sf --at shift=0.25,0.2 -j 2 --out $(WINDOW)/lv_hot > $(WINDOW)/lv_hot.log
+	$(WINDOW_SIM) window_fast --corner fs --at shift=9.85,9.9 -j 2 --out $(WINDOW)/fast_fs > $(WINDOW)/fast_fs.log
+	$(WINDOW_SIM) window_lv --corner fs --at shift=19.85,19.9 -j 2 --out $(WINDOW)/lv_fs > $(WINDOW)/lv_fs.log
 	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast.log 10
 	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv.log 20
+	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast_hot.log 10 setup
+	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv_hot.log 20 setup
+	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast_fs.log 10 hold
+	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv_fs.log 20 hold
 
 # the resistive-bridge study of one column, three runs at a time; not in CI
 study:

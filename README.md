@@ -88,11 +88,19 @@ Figures from the sign-off run of .ci/run on a clean clone of commit 8a7f168, 25 
 
 <!-- end of results -->
 
-In the Netlist column, schematic marks a bench with blocks simulated from their SPICE netlists. In
-the macro and column benches those are the periphery, while the array with its bitcell, replica,
-edge and tap cells is the extracted drawing (capacitance only). configured marks the cell benches
-(rnm, hold, write_margin), which ran the bitcell as extracted by Magic. sa_offset runs the
-schematic sense amplifier.
+The Netlist column gives what each row simulated, as tools/results_table.py finds it from the
+row's bench and the layouts that the sign-off configuration lists. Extracted means the drawn core
+from Magic, capacitance only.
+
+| Netlist | Benches |
+|---|---|
+| extracted array, schematic periphery | the macro benches: the array with its bitcell, replica, edge and tap cells from the extracted drawing, the decoder, control and columns from their SPICE netlists |
+| extracted array cells, schematic periphery | the column benches (far_cell_fast, far_cell_lv), which instance the extracted bitcell, replica and edge cells of one column with the schematic control, decoder and column |
+| extracted bitcell | the cell benches (rnm, hold, write_margin) |
+| schematic | sa_offset, the sense amplifier from its SPICE netlist |
+| model | the real-number model's rows: the model run in Icarus, with its parameters from the column benches and its access time compared with the macro's |
+| RTL | the controller's self-checking bench, its SystemVerilog run against the model |
+| routed layout | the controller's rows from the OpenROAD flow |
 
 ## Core layout
 
@@ -125,11 +133,15 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/), a
 
     make test
 
-The sign-off runs six simulations at a time (`make test JOBS=6`, the default), because one macro
-transient holds about 3.3 GB of memory. The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`
-unless the environment sets it, so that ngspice's memory lies on transparent huge pages (where the
-kernel allows them on request); with four macro runs at a time each then took about 40% less time,
-with the same waveforms (doc/notes/cpu_time.rst).
+The sign-off runs as many simulations at a time as the machine has cores, or one for every 3.5 GB
+of MemAvailable in /proc/meminfo if that is fewer, and at least one. One macro transient holds about
+3.3 GB, and a run that the kernel kills for want of memory fails the sign-off. make prints the number
+that it chose and why, and `make test JOBS=N` sets it instead.
+
+The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` unless the environment sets it, so that
+ngspice's memory lies on transparent huge pages (where the kernel allows them on request); with four
+macro runs at a time each then took about 40% less time, with the same waveforms
+(doc/notes/cpu_time.rst).
 
 `make layout` draws the core (the bitcell, replica, edge and tap cells and the array) into
 build/layout/, one GDS for each. `make test` draws it before the sign-off, and
@@ -152,8 +164,9 @@ status of each row in its report.json, naming that run by the label.
 `make plots` runs the read benches over supply and temperature at tt and the butterflies at every
 corner, and draws the datasheet's figures into doc/img/ (tools/datasheet_plots.py, with
 tools/plot.py, which renders a plot through KLayout). `make window` finds the setup and hold of the
-pins at ss and ff in both modes from the window benches of tools/window/window.toml. Neither is part
-of CI; the datasheet records their results.
+pins at ss and ff in both modes, the setup at ss and sf at 125 C and the hold at fs, -40 C, from the
+window benches of tools/window/window.toml. Neither is part of CI; the datasheet records their
+results.
 
 `make study` runs the resistive-bridge study of one column (study/bridge.py, about 23 minutes on
 three cores), which gates nothing; doc/bridge_study.rst records its results.
