@@ -10,7 +10,7 @@ JOBS ?= 6
 # time on page misses otherwise (doc/notes/cpu_time.rst); the results are the same to the bit
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
-.PHONY: all generate build layout pattern test pytest signoff results crossings plots window study clean
+.PHONY: all generate build layout pattern test pytest signoff results crossings plots window study montecarlo clean
 
 all: build
 
@@ -81,6 +81,22 @@ window: build layout
 	$(WINDOW_SIM) window_lv --corner ss,ff --at shift=0.7,0.5,0.4,0.3,0.2,0.1,19.8,19.85,19.9,19.95 -j 2 --out $(WINDOW)/lv > $(WINDOW)/lv.log
 	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast.log 10
 	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv.log 20
+
+# pattern_fast under mismatch, every device drawing its own, two runs at a time; not in CI
+MONTECARLO := build/montecarlo
+MONTECARLO_CORNERS ?= ff,sf
+MONTECARLO_SAMPLES ?= 6
+
+montecarlo: build layout
+	rm -rf $(MONTECARLO)
+	status=0; $(SIM) pattern_fast --corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 2 --out $(MONTECARLO) > $(MONTECARLO).log || status=1; \
+	printf '%-16s %8s %12s %13s\n' run errors dv_far_pct t_access_ns; \
+	for run in $(MONTECARLO)/spec/pattern_fast/*; do \
+	  awk -v run=$$(basename $$run) '$$2 == "=" { value[$$1] = $$3 } \
+	    END { if (!("errors" in value && "dv_far_pct" in value && "t_access_ns" in value)) { print run ": figures missing"; exit 1 } \
+	          printf "%-16s %8s %12s %13s\n", run, value["errors"], value["dv_far_pct"], value["t_access_ns"]; exit value["errors"] != 0 }' \
+	    $$run/post.log || status=1; \
+	done; exit $$status
 
 # the resistive-bridge study of one column, three runs at a time; not in CI
 study:

@@ -13,13 +13,17 @@ SOURCE_OHMS = "1k"
 
 # The supply ramps from 0 V and the transient starts with uic, so every node starts at 0 V.
 # Each storage element gets a small bias on the node that must end high, so that it resolves
-# in the set direction as the supply rises.
-BIAS = "0.15"
+# in the set direction as the supply rises. The registers and latches of the periphery get a
+# larger one: both of their nodes rise together until their devices turn on late in the ramp
+# (near 1.3 V at ss and -40 C), and 0.15 V left too little between them to outweigh mismatch.
+CELL_BIAS = "0.15"
+LATCH_BIAS = "0.4"
 
 # storage element node pairs, the first high for a stored 1; the array is simulated from its
 # extraction, whose nets are flat (xr0c0/q becomes xr0c0_q)
 CELL_NODES = ("xbank.xarr.xr{row}c{column}_q", "xbank.xarr.xr{row}c{column}_qb")
-OUTPUT_LATCH_NODES = ("xbank.xcol{column}.set", "xbank.xcol{column}.hold")
+OUTPUT_LATCHES = [f"xbank.xcol{column}" for column in range(BITS)]
+TIMING_LATCH = "xbank.xtim"
 REGISTERS = ([f"xbank.xrp{line}" for line in range(8)] + ["xbank.xrce", "xbank.xrwe"]
              + [f"xbank.xrd{bit}" for bit in range(BITS)] + ["xbank.xctl.xdummy"])
 PHASE_LATCH = ("xbank.xctl.xph.m", "xbank.xctl.phb")
@@ -85,9 +89,13 @@ def clock_points(bench):
     return points
 
 
-def biased(pair, bit):
+def biased(pair, bit, bias=LATCH_BIAS):
     high, low = pair if bit else reversed(pair)
-    return f".ic v({high})={BIAS} v({low})=0"
+    return f".ic v({high})={bias} v({low})=0"
+
+
+def stored_bits(word):
+    return [(word >> column) & 1 for column in range(BITS)]
 
 
 def start_state(bench):
@@ -98,10 +106,14 @@ def start_state(bench):
         word = bench.array_start[row]
         for column in range(BITS):
             pair = [name.format(row=row, column=column) for name in CELL_NODES]
-            lines.append(biased(pair, (word >> column) & 1))
-    for column in range(BITS):
-        pair = [name.format(column=column) for name in OUTPUT_LATCH_NODES]
-        lines.append(biased(pair, (bench.start_q >> column) & 1))
+            lines.append(biased(pair, (word >> column) & 1, CELL_BIAS))
+
+    # Start out and outb high too. They lag the ramp and pull up both nodes of the nand pair
+    # through its inputs, which left mismatch to decide the latch. The timing column's latch
+    # holds a read of 0, as after every read.
+    for latch, bit in zip(OUTPUT_LATCHES + [TIMING_LATCH], stored_bits(bench.start_q) + [0]):
+        lines.append(biased((f"{latch}.set", f"{latch}.hold"), bit))
+        lines.append(f".ic v({latch}.out)={LATCH_BIAS} v({latch}.outb)={LATCH_BIAS}")
 
     # register slaves cleared, the phase latch low, the clock gates' latches at their enables
     lines += [biased((f"{register}.s", f"{register}.sb"), 0) for register in REGISTERS]

@@ -49,3 +49,30 @@ def test_biased_benches_set_both_nodes_of_every_cell():
     for row, column in ((0, 0), (15, 15)):
         assert re.search(rf"v\(xbank\.xarr\.xr{row}c{column}_q\)=", text)
         assert re.search(rf"v\(xbank\.xarr\.xr{row}c{column}_qb\)=", text)
+
+
+def ic_values(text):
+    return dict(re.findall(r"v\(([^)]+)\)=([\d.]+)", text))
+
+
+def test_output_latches_start_with_out_and_outb_high():
+    bench = BENCHES["pattern_fast"]
+    values = ic_values(stimulus.render(bench))
+    for column in range(16):
+        latch = f"xbank.xcol{column}"
+        assert values[f"{latch}.out"] == values[f"{latch}.outb"] == stimulus.LATCH_BIAS
+        high, low = ("set", "hold") if bench.start_q >> column & 1 else ("hold", "set")
+        assert values[f"{latch}.{high}"] == stimulus.LATCH_BIAS
+        assert values[f"{latch}.{low}"] == "0"
+    assert values["xbank.xtim.hold"] == stimulus.LATCH_BIAS and values["xbank.xtim.set"] == "0"
+    assert values["xbank.xtim.out"] == values["xbank.xtim.outb"] == stimulus.LATCH_BIAS
+
+
+def test_registers_and_latches_get_the_larger_bias():
+    assert float(stimulus.LATCH_BIAS) > float(stimulus.CELL_BIAS)
+    values = ic_values(stimulus.render(BENCHES["read_fast"]))
+    for register in stimulus.REGISTERS:
+        assert values[f"{register}.sb"] == stimulus.LATCH_BIAS and values[f"{register}.s"] == "0"
+    assert values["xbank.xctl.phb"] == stimulus.LATCH_BIAS
+    assert values["xbank.xarr.xr0c0_q"] in ("0", stimulus.CELL_BIAS)
+    assert {values["xbank.xarr.xr0c0_q"], values["xbank.xarr.xr0c0_qb"]} == {"0", stimulus.CELL_BIAS}
