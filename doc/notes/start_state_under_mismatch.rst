@@ -74,8 +74,8 @@ sample 2. With the new one, ce_r, we_r, go and sae stayed under 0.45 V (their ri
 before the first edge in all 14 runs.
 
 read_fast at that point, ``signoff sim signoff/obeline_bank.toml read_fast --corner ss --at vdd=1.98
---at temp=-40`` (schematic periphery, extracted array), gave the figures below. The figures of commit 388ff87 come from a copy of the
-deck that also saves the control block's inner nodes.
+--at temp=-40`` (schematic periphery, extracted array), gave the figures below. The figures of
+commit 388ff87 come from a copy of the deck that also saves the control block's inner nodes.
 
 ==============  =====================  =====================
 Figure          Commit 388ff87         Commit ef36de4
