@@ -74,5 +74,4 @@ def test_registers_and_latches_get_the_larger_bias():
     for register in stimulus.REGISTERS:
         assert values[f"{register}.sb"] == stimulus.LATCH_BIAS and values[f"{register}.s"] == "0"
     assert values["xbank.xctl.phb"] == stimulus.LATCH_BIAS
-    assert values["xbank.xarr.xr0c0_q"] in ("0", stimulus.CELL_BIAS)
     assert {values["xbank.xarr.xr0c0_q"], values["xbank.xarr.xr0c0_qb"]} == {"0", stimulus.CELL_BIAS}
