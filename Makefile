@@ -24,7 +24,7 @@ endif
 # time on page misses otherwise (doc/notes/cpu_time.rst); the results are the same to the bit
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
-.PHONY: all generate build layout pattern test pytest signoff results crossings range plots window study clean
+.PHONY: all generate build layout pattern test pytest signoff results crossings range plots window study montecarlo mismatch clean
 
 all: build
 
@@ -123,6 +123,24 @@ window: build layout
 	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv_hot.log 20 setup
 	$(PYTHON) -m obeline.window window_fast $(WINDOW)/fast_fs.log 10 hold
 	$(PYTHON) -m obeline.window window_lv $(WINDOW)/lv_fs.log 20 hold
+
+# pattern_fast under mismatch, every device drawing its own, two runs at a time; not in CI
+# signoff sim also fails on rows outside this table (idd), so the table judges each run itself,
+# and a run without its figures fails
+MONTECARLO := build/montecarlo
+MONTECARLO_CORNERS ?= ff,sf
+MONTECARLO_SAMPLES ?= 6
+
+montecarlo: build layout
+	rm -rf $(MONTECARLO)
+	$(SIM) pattern_fast --corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 2 --out $(MONTECARLO) > $(MONTECARLO).log || true
+	status=0; printf '%-16s %8s %12s %13s\n' run errors dv_far_pct t_access_ns; \
+	for run in $(MONTECARLO)/spec/pattern_fast/*; do \
+	  awk -v run=$$(basename $$run) '$$2 == "=" { value[$$1] = $$3 } \
+	    END { if (!("errors" in value && "dv_far_pct" in value && "t_access_ns" in value)) { print run ": figures missing"; exit 1 } \
+	          printf "%-16s %8s %12s %13s\n", run, value["errors"], value["dv_far_pct"], value["t_access_ns"]; exit value["errors"] != 0 }' \
+	    $$run/post.log || status=1; \
+	done; exit $$status
 
 # the resistive-bridge study of one column, three runs at a time; not in CI
 study:
