@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 // Defaults are the plan's budget at ss and the lowest supply of each mode (fast mode: clock to q
-// 2.95 ns against 4.0 ns; low-voltage mode: 5.5 ns against 10 ns). A bench overrides every
+// 2.95 ns against 4.0 ns; low-voltage mode: 5.5 ns against 10 ns). T_DET_SAE holds whatever the
+// replica leaves of the wordline-to-sae budget (0.60 ns and 1.5 ns). A bench overrides every
 // parameter with the figures of the block runs at its corner.
 module obeline_bank_model #(
     // fast mode, lv low, at vdd
@@ -13,9 +14,9 @@ module obeline_bank_model #(
     parameter real    I_REP_FAST      = 100.0,  // uA, read current of a replica cell
     parameter real    DV_DET_FAST     = 1.0,    // V, fall of rbl at the detector's trip
     parameter real    T_DET_FAST      = 0.05,   // ns, detector trip to its output at 50%
-    parameter real    T_DET_SAE_FAST  = 0.425,  // ns, detector output to sae through the nand3 and the driver
+    parameter real    T_DET_SAE_FAST  = 0.4625, // ns, detector output to sae through the nand2 and the driver
     parameter real    T_SAE_Q_FAST    = 0.85,   // ns, sense amplifier, output latch and driver into 10 fF
-    parameter integer K_FAST          = 4,      // replica cells on rbl, rwla and rwlb
+    parameter integer K_FAST          = 8,      // replica cells on rbl, rwla and rwlb
 
     // low-voltage mode, lv high, at vlv
     parameter real    VSUP_LV         = 1.45,
@@ -27,10 +28,9 @@ module obeline_bank_model #(
     parameter real    I_REP_LV        = 60.0,
     parameter real    DV_DET_LV       = 0.9,
     parameter real    T_DET_LV        = 0.075,
-    parameter real    T_STRETCH_LV    = 0.50,   // ns, detector output to swn through the stretch chain
-    parameter real    T_DET_SAE_LV    = 0.625,  // ns, swn to sae through the nand3 and the driver
+    parameter real    T_DET_SAE_LV    = 1.2375,
     parameter real    T_SAE_Q_LV      = 1.75,
-    parameter integer K_LV            = 2       // rwla alone
+    parameter integer K_LV            = 4       // rwla alone
 ) (
     input  logic        clk, ce, we, lv,
     input  logic [3:0]  a,
@@ -46,7 +46,7 @@ module obeline_bank_model #(
 
     // data wordline to sense enable
     localparam real T_WL_SAE_FAST = T_RBL_FAST - T_RWL_LEAD_FAST + T_DET_SAE_FAST;
-    localparam real T_WL_SAE_LV   = T_RBL_LV - T_RWL_LEAD_LV + T_STRETCH_LV + T_DET_SAE_LV;
+    localparam real T_WL_SAE_LV   = T_RBL_LV - T_RWL_LEAD_LV + T_DET_SAE_LV;
 
     // far bitline differential at sense enable, at most the supply
     localparam real DV_FAST = I_CELL_FAST * (T_WL_SAE_FAST - T_WL_RISE_FAST / 2) / C_BL_FAST;

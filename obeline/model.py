@@ -58,8 +58,7 @@ xprobe_rep probe_rbl probe_wl vdd vss replica_cell
 .ic v(xprobe_cell.q)=0 v(xprobe_cell.qb)=0.15
 """
 
-COLUMN_NODES = ["clk", "vdd", "bl", "blb", "sae", "q", "wl15", "rwla", "rbl",
-                "xctl.det", "xctl.swn"]
+COLUMN_NODES = ["clk", "vdd", "bl", "blb", "sae", "q", "wl15", "rwla", "rbl", "xctl.det"]
 COLUMN_CURRENTS = ["i(vprobe_cell)", "i(vprobe_rep)"]
 
 
@@ -119,7 +118,7 @@ def net_capacitance(text, nets, subckt=None):
 # cells leave out is added here, so a changed drawing still reaches the model.
 SLICE = "benches/far_cell_column.sp"
 WORDLINES = {"wl14": ("bitcell", "wl", 1), "wl15": ("bitcell", "wl", 1),
-             "rwla": ("replica_cell", "wl", 2), "rwlb": ("replica_cell", "wl", 2)}
+             "rwla": ("replica_cell", "wl", 4), "rwlb": ("replica_cell", "wl", 4)}
 # rounding of the slice's written loads
 LOAD_TOLERANCE_FF = 1.0
 
@@ -247,13 +246,8 @@ def column_parameters(mode, waves):
         "I_REP": replica,
         "DV_DET": level - waves.at("rbl", trip),
         "T_DET": detector - trip,
+        "T_DET_SAE": sense - detector,
     }
-    if mode == "lv":
-        stretch = _first(waves, "xctl.swn", half, detector, stop, True)
-        parameters["T_STRETCH"] = stretch - detector
-        parameters["T_DET_SAE"] = sense - stretch
-    else:
-        parameters["T_DET_SAE"] = sense - detector
 
     # the read of word 14 before it raises q, so the slower edge of q sets the delay
     near = edges[NEAR_READ_EDGE - 1]

@@ -23,14 +23,14 @@ def line(time, at, start, slope):
     return np.clip(start + slope * np.clip(time - at, 0.0, None), 0.0, SUPPLY)
 
 
-def synthetic(path, mode="fast", far_q_ns=1.7, near_q_ns=1.8, bl_slope=5.0, stretch_ns=0.8):
+def synthetic(path, mode="fast", far_q_ns=1.7, near_q_ns=1.8, bl_slope=5.0):
     """A far column waveform file whose parameters are known.
 
     Relative to the clock edge of the far read (edge 6): rwla at 50% at 1.0 ns, wl15 at 1.2 ns and
     at 90% at 1.28 ns, rbl falling at 10 V/ns from 1.05 ns to meet det rising at 10 V/ns from
-    1.10 ns (at 1.165 ns and 0.65 V, det at 50% at 1.19 ns), sae at 50% at 1.35 ns (lv: 0.2 ns
-    after swn), bl falling at bl_slope from 1.25 ns, and q falling at far_q_ns. The near read
-    (edge 5) raises sae at 1.35 ns and q at near_q_ns."""
+    1.10 ns (at 1.165 ns and 0.65 V, det at 50% at 1.19 ns), sae at 50% at 1.35 ns, bl falling at
+    bl_slope from 1.25 ns, and q falling at far_q_ns. The near read (edge 5) raises sae at 1.35 ns
+    and q at near_q_ns. Both modes have the same shape, only their periods differ."""
     period = model.MODES[mode].period_ns
     stop = (model.COLUMN_EDGES + 0.5) * period
     time = np.arange(0.0, stop + STEP_NS / 2, STEP_NS)
@@ -40,15 +40,11 @@ def synthetic(path, mode="fast", far_q_ns=1.7, near_q_ns=1.8, bl_slope=5.0, stre
 
     far = model.FAR_READ_EDGE * period
     near = model.NEAR_READ_EDGE * period
-    detector_ns = 1.19
-    sense_ns = 1.35 if mode == "fast" else detector_ns + stretch_ns + 0.2
+    sense_ns = 1.35
     wl15 = ramp(time, far + 1.2, 0, SUPPLY, width=0.2) - ramp(time, far + 3.0, 0, SUPPLY)
     rwla = ramp(time, far + 1.0, 0, SUPPLY, width=0.2) - ramp(time, far + 3.0, 0, SUPPLY)
     rbl = np.where(time < far + 4.0, line(time, far + 1.05, SUPPLY, -10.0), SUPPLY)
     det = np.where(time < far + 4.0, line(time, far + 1.10, 0.0, 10.0), 0.0)
-    swn = ramp(time, far + detector_ns + stretch_ns, 0, SUPPLY) - ramp(time, far + 4.0, 0, SUPPLY)
-    if mode == "fast":
-        swn = np.full_like(time, SUPPLY)
     sae = (ramp(time, far + sense_ns, 0, SUPPLY) - ramp(time, far + 5.0, 0, SUPPLY)
            + ramp(time, near + 1.35, 0, SUPPLY) - ramp(time, near + 5.0, 0, SUPPLY))
     bl = np.where(time < far + 4.0, line(time, far + 1.25, SUPPLY, -bl_slope), SUPPLY)
@@ -58,7 +54,7 @@ def synthetic(path, mode="fast", far_q_ns=1.7, near_q_ns=1.8, bl_slope=5.0, stre
     columns = {
         "v(clk)": clk, "v(vdd)": np.full_like(time, SUPPLY), "v(bl)": bl, "v(blb)": blb,
         "v(sae)": sae, "v(q)": q, "v(wl15)": wl15, "v(rwla)": rwla, "v(rbl)": rbl,
-        "v(xctl.det)": det, "v(xctl.swn)": swn,
+        "v(xctl.det)": det,
         "i(vprobe_cell)": np.full_like(time, CELL_UA * 1e-6),
         "i(vprobe_rep)": np.full_like(time, REPLICA_UA * 1e-6),
     }
@@ -97,12 +93,25 @@ def test_slower_q_edge_is_taken_in_either_order(tmp_path, far_q, near_q, expecte
     assert parameters["T_SAE_Q"] == pytest.approx(expected, abs=0.003)
 
 
-def test_low_voltage_stretch(tmp_path):
-    waves = synthetic(tmp_path / "c.data", mode="lv", stretch_ns=0.8, far_q_ns=2.6)
-    parameters, measured = model.column_parameters("lv", waves)
-    assert parameters["T_STRETCH"] == pytest.approx(0.8, abs=0.003)
-    assert parameters["T_DET_SAE"] == pytest.approx(0.2, abs=0.003)
-    assert measured["t_wl_sae_ns"] == pytest.approx(1.19 + 1.0 - 1.2, abs=0.003)
+def test_low_voltage_mode_takes_the_fast_parameters(tmp_path):
+    parameters, measured = model.column_parameters("lv", synthetic(tmp_path / "c.data", mode="lv"))
+    assert parameters["T_CLK_WL"] == pytest.approx(1.2, abs=0.003)
+    assert parameters["T_RWL_LEAD"] == pytest.approx(0.2, abs=0.003)
+    assert parameters["DV_DET"] == pytest.approx(1.15, abs=0.01)
+    assert parameters["T_DET"] == pytest.approx(0.025, abs=0.003)
+    assert parameters["T_DET_SAE"] == pytest.approx(0.16, abs=0.003)
+    assert parameters["T_SAE_Q"] == pytest.approx(0.45, abs=0.003)
+    assert "T_STRETCH" not in parameters
+    assert measured["t_wl_sae_ns"] == pytest.approx(0.15, abs=0.003)
+
+
+def test_column_deck_saves_no_stretch_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ARRAY)
+    for mode in model.MODES:
+        deck = model.column_deck(mode, "/run/header.spice", str(netlist))
+        assert "swn" not in deck
+        assert "v(xctl.det)" in deck
 
 
 def test_missing_sense_enable_fails(tmp_path):
@@ -132,12 +141,12 @@ def test_missing_waveform_fails(tmp_path):
 
 
 KNOWN = {
-    "fast": {"VSUP": 1.8, "T_CLK_WL": 1.0, "T_WL_RISE": 0.1, "T_RWL_LEAD": 0.2, "C_BL": 30.0,
+    "fast": {"VSUP": 1.8, "T_CLK_WL": 1.0, "T_WL_RISE": 0.1, "T_RWL_LEAD": 0.1, "C_BL": 30.0,
              "I_CELL": 150.0, "I_REP": 150.0, "DV_DET": 1.2, "T_DET": 0.03, "T_DET_SAE": 0.15,
              "T_SAE_Q": 0.4},
-    "lv": {"VSUP": 1.55, "T_CLK_WL": 1.5, "T_WL_RISE": 0.12, "T_RWL_LEAD": 0.25, "C_BL": 32.0,
-           "I_CELL": 120.0, "I_REP": 120.0, "DV_DET": 1.1, "T_DET": 0.05, "T_STRETCH": 0.8,
-           "T_DET_SAE": 0.2, "T_SAE_Q": 0.45},
+    "lv": {"VSUP": 1.55, "T_CLK_WL": 1.5, "T_WL_RISE": 0.12, "T_RWL_LEAD": 0.12, "C_BL": 32.0,
+           "I_CELL": 120.0, "I_REP": 120.0, "DV_DET": 1.1, "T_DET": 0.05, "T_DET_SAE": 0.2,
+           "T_SAE_Q": 0.45},
 }
 
 
@@ -146,17 +155,35 @@ def test_model_composes_its_equations(tmp_path):
         pytest.fail("Icarus Verilog is not installed")
     figures = model.model_figures(KNOWN, tmp_path)
 
-    # fast: replica 0.05 + 30 * 1.2 / (4 * 150) + 0.03 = 0.14 ns, wordline to sae 0.09 ns
-    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.09, abs=0.001)
-    assert figures["t_model_fast_ns"] == pytest.approx(1.49, abs=0.002)
-    assert figures["dv_model_fast_pct"] == pytest.approx(150 * 0.04 / 30 / 1.8 * 100, abs=0.05)
+    # fast: replica 0.05 + 30 * 1.2 / (8 * 150) + 0.03 = 0.11 ns, wordline to sae 0.16 ns
+    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.16, abs=0.001)
+    assert figures["t_model_fast_ns"] == pytest.approx(1.56, abs=0.002)
+    assert figures["dv_model_fast_pct"] == pytest.approx(150 * 0.11 / 30 / 1.8 * 100, abs=0.05)
 
-    # lv: rwla alone, replica 0.06 + 32 * 1.1 / (2 * 120) + 0.05, then the stretch
-    t_wl_sae = 0.06 + 32 * 1.1 / 240 + 0.05 - 0.25 + 0.8 + 0.2
+    # lv: rwla alone, replica 0.06 + 32 * 1.1 / (4 * 120) + 0.05, by the same equation
+    t_wl_sae = 0.06 + 32 * 1.1 / 480 + 0.05 - 0.12 + 0.2
     assert figures["t_wl_sae_lv_ns"] == pytest.approx(t_wl_sae, abs=0.001)
     assert figures["t_model_lv_ns"] == pytest.approx(1.5 + t_wl_sae + 0.45, abs=0.002)
-    assert figures["dv_model_lv_pct"] == pytest.approx(100.0)
+    dv = 120 * (t_wl_sae - 0.06) / 32 / 1.55 * 100
+    assert figures["dv_model_lv_pct"] == pytest.approx(dv, abs=0.05)
     assert figures["model_errors"] == 0
+
+
+def test_differential_stops_at_the_supply(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog is not installed")
+    strong = {mode: dict(values) for mode, values in KNOWN.items()}
+    strong["lv"]["I_CELL"] = 600.0
+    figures = model.model_figures(strong, tmp_path)
+    assert figures["dv_model_lv_pct"] == pytest.approx(100.0)
+
+
+def test_model_defaults_keep_the_budget(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog is not installed")
+    figures = model.model_figures({}, tmp_path)
+    assert figures["t_model_fast_ns"] == pytest.approx(2.95, abs=0.002)
+    assert figures["t_model_lv_ns"] == pytest.approx(5.5, abs=0.002)
 
 
 def test_fewer_replica_cells_slow_the_model(tmp_path):
@@ -165,7 +192,7 @@ def test_fewer_replica_cells_slow_the_model(tmp_path):
     slow = {mode: dict(values) for mode, values in KNOWN.items()}
     slow["fast"]["I_REP"] = 75.0
     figures = model.model_figures(slow, tmp_path)
-    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.09 + 0.06, abs=0.001)
+    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.16 + 0.03, abs=0.001)
 
 
 @pytest.mark.parametrize("model_ns", [{"fast": 2.2, "lv": 4.2}, {"fast": 2.1, "lv": 4.4}])
@@ -212,8 +239,8 @@ C0 wl vss 1.0f
 C0 wl15 vss 40f
 C1 bl15 wl15 1.5e-15
 C2 wl14 vss 31f
-C3 rwla vss 14.2f
-C4 vss rwlb 6.2f
+C3 rwla vss 20.1f
+C4 vss rwlb 12.1f
 C5 wl14 vss 0.25p
 .ends array
 """
@@ -223,7 +250,7 @@ def test_wordline_loads_are_the_extracted_excess(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(ARRAY)
     lines = model.wordline_loads(netlist).splitlines()
-    # the array's capacitance less the slice's 29.4 fF (4.2 fF) and its drawn cells' 2 fF (2 x 1 fF)
+    # the array's capacitance less the slice's 29.4 fF (8.1 fF) and its drawn cells' 2 fF (4 x 1 fF)
     assert "cextracted_wl15 wl15 vss 10.100f" in lines
     assert "cextracted_wl14 wl14 vss 249.600f" in lines
     assert "cextracted_rwla rwla vss 8.000f" in lines
@@ -232,7 +259,7 @@ def test_wordline_loads_are_the_extracted_excess(tmp_path):
 
 def test_extracted_wordline_below_the_estimate_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(ARRAY.replace("C4 vss rwlb 6.2f", "C4 vss rwlb 5.0f"))
+    netlist.write_text(ARRAY.replace("C4 vss rwlb 12.1f", "C4 vss rwlb 10.9f"))
     with pytest.raises(model.ModelError):
         model.wordline_loads(netlist)
 
