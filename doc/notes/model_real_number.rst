@@ -13,7 +13,7 @@ time is composed from the stages of the read path:
 Term                        Equation
 ==========================  ====================================================================
 replica, rwla to detector   t_rbl = T_WL_RISE / 2 + C_BL x DV_DET / (K x I_REP) + T_DET
-wordline to sae             t_wl_sae = t_rbl - T_RWL_LEAD + T_STRETCH + T_DET_SAE
+wordline to sae             t_wl_sae = t_rbl - T_RWL_LEAD + T_DET_SAE
 differential at sae         dv = min(I_CELL x (t_wl_sae - T_WL_RISE / 2) / C_BL, VSUP)
 clock to q                  t_access = T_CLK_WL + t_wl_sae + T_SAE_Q
 ==========================  ====================================================================
@@ -21,10 +21,12 @@ clock to q                  t_access = T_CLK_WL + t_wl_sae + T_SAE_Q
 The replica cells and the far cell are taken to conduct their full read current from half a
 wordline rise (50% to 90%) after the wordline's midpoint. rbl is taken to carry the load of a data
 bitline, as the architecture asks, so the replica discharge uses the data bitline's capacitance.
-K is 4 in fast mode (rwla and rwlb) and 2 in low-voltage mode (rwla alone). T_STRETCH is zero in fast
-mode. Each parameter has a fast-mode and a low-voltage value (suffix _FAST or _LV), and every one
-can be set at instantiation. The defaults are the plan's budget at ss and the lowest supply of each
-mode (2.95 ns and 5.5 ns).
+K is 8 in fast mode (four cells on rwla and four on rwlb) and 4 in low-voltage mode (rwla alone).
+Both modes use the same equations, because the detector drives sae through the same nand2 and
+driver in either mode. Each parameter has a fast-mode and a low-voltage value (suffix _FAST or
+_LV), and every one can be set at instantiation. The defaults are the plan's budget at ss and the
+lowest supply of each mode (2.95 ns and 5.5 ns), with T_DET_SAE taking what the replica leaves of
+the wordline-to-sae budget (0.60 ns and 1.5 ns).
 
 Parameter extraction
 --------------------
@@ -40,8 +42,9 @@ The slice's wordlines first carried the wire estimate of the schematic array, 5 
 the extracted array gives 31.2 fF on wl15 and on each replica wordline (the sum of its capacitors
 on the net). With the estimate alone the slice raised wl15 0.17 ns earlier than the macro in
 low-voltage mode at ss, and the model was 6.35% faster than the macro there. The slice now carries
-the extracted array's wire load less that of its own drawn cells (29.4 fF on each wordline and
-27.8 fF on each replica wordline), and its bitlines carry no estimate, because its 16 drawn cells
+the extracted array's wire load less that of its own drawn cells (29.4 fF on each wordline, and
+8.1 fF on each replica wordline, of whose 14.9 fF its four drawn replica cells hold the rest), and
+its bitlines carry no estimate, because its 16 drawn cells
 already hold more than the array's 5.8 fF. The bench still reads the array's capacitors from the
 corner's netlist and adds to wl14, wl15, rwla and rwlb whatever the slice's load and its drawn
 cells leave out (under 0.3 fF at tt), so that a changed drawing reaches the model.
@@ -51,14 +54,13 @@ Parameter     Measurement in the slice
 ============  ===================================================================================
 T_CLK_WL      clk at 50% to wl15 at 50%
 T_WL_RISE     wl15 from 50% to 90% of the supply
-T_RWL_LEAD    rwla at 50% ahead of wl15 at 50%
+T_RWL_LEAD    rwla at 50% ahead of wl15 at 50% (positive when rwla leads)
 I_CELL        current of the data probe cell, bitline at the supply
 I_REP         current of the replica probe cell
 C_BL          I_CELL over the steepest fall of bl
 DV_DET        fall of rbl where it meets the detector's rising output (the trip)
 T_DET         trip to the detector output at 50%
-T_STRETCH     detector output to swn at 50% (low-voltage mode)
-T_DET_SAE     detector output (fast mode) or swn (low-voltage mode) to sae at 50%
+T_DET_SAE     detector output at 50% to sae at 50%
 T_SAE_Q       sae at 50% to q at 50% into 10 fF, the slower of a falling and a rising q
 ============  ===================================================================================
 
@@ -121,3 +123,47 @@ The patched run is ``signoff sim signoff/obeline_bank.toml model --corner tt`` o
 project with the patch applied. T_DET_SAE went from 0.130 ns to 0.375 ns in fast mode, and the
 slice's own differential from 21.40% to 84.85%. The model follows the macro with the fault, so
 model_access stays met.
+
+Later change
+------------
+
+The low-voltage stretch chain (detector output to swn, then a nand3 into the sae driver) was
+removed, and the replica cells were doubled to four on rwla and four on rwlb. The redesigned
+replica's own cell count now sets the stretch: lv holds rwlb low, so rbl discharges through half the
+cells in low-voltage mode. The model lost T_STRETCH, K went from 4 to 8 in fast mode and from 2 to 4
+in low-voltage mode, and both modes take T_DET_SAE from the detector output to sae. The replica
+wordlines now start from go_early through copies of the row path and lead the data wordline, so
+T_RWL_LEAD is positive. The Result and Planted fault tables above were made before this change.
+
+``signoff sim signoff/obeline_bank.toml model --corner CORNER --out build/NAME`` at commit 1b2065c,
+model parameters from the slice (periphery schematic, bitcells extracted, wordline wires from the
+extracted array), transistor access from the macro (periphery schematic, array extracted):
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner  Model fast  Macro fast  Model lv    Macro lv    Error       dv model    dv slice
+        (ns)        (ns)        (ns)        (ns)        (%)         fast (%)    fast (%)
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+tt      1.826       1.802       2.451       2.447       1.35        29.58       30.83
+ss      2.772       2.726       3.767       3.932       4.19        35.85       38.63
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The measured lead is 0.126 ns (fast) and 0.161 ns (low-voltage) at tt, and 0.170 ns and 0.251 ns
+at ss. rwla rises like wl15 (50% to 90% within 7 ps of it), so T_WL_RISE taken from wl15 holds for
+the replica. The replica's discharge term is now shorter than half the wordline rise (20 ps
+against 75 ps in fast mode at tt), so rbl reaches the detector's trip while rwla is still rising,
+and the cells do not reach the full current that the equation assumes before the trip. At its
+steepest rbl falls at 28% to 47% of K x I_REP / C_BL (rbl's own capacitance was not measured apart
+from the data bitline's). The model's wordline-to-sae time differs from the slice's by up to 41 ps.
+
+======  ====  ==============  ==============  ==========  ==========
+Corner  Mode  t_wl_sae model  t_wl_sae slice  dv model    dv slice
+                (ns)            (ns)            (%)         (%)
+======  ====  ==============  ==============  ==========  ==========
+tt      fast  0.138           0.117           29.58       30.83
+tt      lv    0.217           0.229           43.07       50.47
+ss      fast  0.209           0.215           35.85       38.63
+ss      lv    0.291           0.331           38.52       43.43
+======  ====  ==============  ==============  ==========  ==========
+
+At ss in low-voltage mode most of the access error lies between the slice and the macro, because the
+slice's own clock to q is 3.748 ns against the macro's 3.932 ns, and the model gives 3.767 ns.
