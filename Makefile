@@ -87,6 +87,17 @@ range: build layout
 	cat $(RANGE).log
 	$(PYTHON) tools/range/table.py $(RANGE) doc/notes/range.rst --corner=$(RANGE_CORNERS) --vdd=$(RANGE_VDD) --temp=$(RANGE_TEMP) --command "$(RANGE_SIM)"
 
+# the far column benches under mismatch at tt and fs, the corners that the sign-off leaves out of
+# far_cell_mismatch_fast and _lv; not in CI
+MISMATCH := build/mismatch
+MISMATCH_SIM = signoff sim $(CONFIG) $(1) --corner tt,fs --samples $(2) -j $(JOBS) --out $(MISMATCH)/$(1)
+
+mismatch: build layout
+	$(call MISMATCH_SIM,far_cell_fast,25) > $(MISMATCH)_fast.log 2>&1 || { cat $(MISMATCH)_fast.log; exit 1; }
+	$(call MISMATCH_SIM,far_cell_lv,20) > $(MISMATCH)_lv.log 2>&1 || { cat $(MISMATCH)_lv.log; exit 1; }
+	$(PYTHON) tools/mismatch/table.py $(MISMATCH)/far_cell_fast far_cell_fast tt,fs 25
+	$(PYTHON) tools/mismatch/table.py $(MISMATCH)/far_cell_lv far_cell_lv tt,fs 20
+
 # the datasheet's figures: access against supply and temperature at tt in both modes, and the
 # butterflies at every corner, two runs at a time; not in CI
 PLOTS := build/plots

@@ -46,12 +46,12 @@ xcol bl blb vss preb wenb isolate sae q vdd vss column
 xrepbot rbl vdd vdd vss edge_cell
 xrep0 rbl rwla vdd vss replica_cell
 xrep1 rbl rwla vdd vss replica_cell
-xrep2 rbl rwla vdd vss replica_cell
-xrep3 rbl rwla vdd vss replica_cell
-xrep4 rbl rwlb vdd vss replica_cell
-xrep5 rbl rwlb vdd vss replica_cell
-xrep6 rbl rwlb vdd vss replica_cell
-xrep7 rbl rwlb vdd vss replica_cell
+xrep2 rbl rwlb vdd vss replica_cell
+xrep3 rbl rwlb vdd vss replica_cell
+xrep4 rbl vss vdd vss replica_cell
+xrep5 rbl vss vdd vss replica_cell
+xrep6 rbl vss vdd vss replica_cell
+xrep7 rbl vss vdd vss replica_cell
 xrep8 rbl vss vdd vss replica_cell
 xrep9 rbl vss vdd vss replica_cell
 xrep10 rbl vss vdd vss replica_cell
@@ -75,11 +75,11 @@ xwenbload_n vss wenb vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3
 xisoload_p vdd isolate vdd vdd sky130_fd_pr__pfet_01v8 w=15.0 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two isolation devices, 1.0 um a column
 
 * wires of the extracted array (capacitance only) less those of the slice's own drawn cells: 31.2 fF on
-* every wordline and 14.9 fF on each replica wordline against 1.74 fF for a drawn bitcell and 1.69 fF
+* every wordline and 7.6 fF on each replica wordline against 1.74 fF for a drawn bitcell and 1.69 fF
 * for a replica cell; the 16 drawn cells and 2 edge cells on each bitline already carry more than the
 * array's 5.8 fF
-crwla rwla vss 8.1f
-crwlb rwlb vss 8.1f
+crwla rwla vss 4.2f
+crwlb rwlb vss 4.2f
 cwl0 wl0 vss 29.4f
 cwl1 wl1 vss 29.4f
 cwl2 wl2 vss 29.4f

@@ -39,17 +39,18 @@ xgp f en m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 xout qb q vdd vss ctl_inv wn=0.42 wp=0.84 $ output buffer
 .ends ctl_latch
 
-* the row gate with half its driver, and half a data wordline's load on the replica wordline
+* the row gate with a quarter of its driver, and a quarter of a data wordline's load on the replica
+* wordline, so that the replica wordline rises as a data wordline does
 .subckt ctl_rwl_gate a b rwl vdd vss
 xna sel b n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate, b arrives last
 xnb n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate
 xpa sel b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate
 xpb sel a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the row gate, a falls to end the replica wordline
-xdn rwl sel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the row driver
-xdp rwl sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the row driver
-xsln vss sel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy gate, so sel carries the row driver's 4.5 um
-xslp vdd sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ dummy gate, so sel carries the row driver's 4.5 um
-xwln vss rwl vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ eight access gates: with the four cells, half a data wordline's 32; the drawn feed is half its wire
+xdn rwl sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a quarter of the row driver
+xdp rwl sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a quarter of the row driver
+xsln vss sel vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 ad=0.3132 as=0.3132 pd=2.74 ps=2.74 $ dummy gate, so sel carries the row driver's 4.5 um
+xslp vdd sel vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 $ dummy gate, so sel carries the row driver's 4.5 um
+xwln vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ six access gates: with the two cells and the drawn feed, a quarter of a data wordline's load
 .ends ctl_rwl_gate
 
 .subckt control clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wenb sae vdd vss
@@ -59,33 +60,32 @@ xck1 clk clkn vdd vss ctl_inv wn=0.42 wp=0.84 $ first stage, minimum load on the
 xck2 clkn clkb vdd vss ctl_inv wn=1.5 wp=3 $ 11 flop clock pins, the write clock gate and wire, about 35 fF
 cclkn clkn vss 2f
 
-* dummy register toggles each access; with the lead below, go trails every input register by the
-* same gates as before
+* dummy register toggles each access
 xdummy tqb clkb tq tqb vdd vss dff
 xdm1 tq td1 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
 xdm2 td1 tqd vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
 xdm5 tqd tqdn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the comparison
 
-* go_early is high while the dummy phase differs from the phase of the last finished access
+* toggled is high while the dummy phase differs from the phase of the last finished access
 xph tqd phen phenb ph phb vdd vss ctl_latch
 xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
 xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
 xx3 xa xb toggled vdd vss ctl_nand2 $ minimum nand
-xgo1 toggled ce_r ngo_early vdd vss ctl_nand2 $ the lead's first stage and the replica's start
-xgo2 ngo_early go_early vdd vss ctl_inv wn=0.42 wp=0.84 $ one replica wordline enable gate
+xgo1 toggled ce_r ngo_early vdd vss ctl_nand2 $ first stage of the lead
 
-* lead: go follows go_early through copies of the detector, the sense enable gate and its driver, each
-* at its own fan-out and switching the same way, so that the replica wordlines lead the data wordline
-* by the delay from the detector to sae at every corner
-xld1 ngo_early ld1 vdd vss ctl_inv wn=0.42 wp=2.1 $ the detector's 1:5 skew, rising like det
-xld1n vss ld1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy gate, the detector's fan-out of about 2.8
-xld1p vdd ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ dummy gate, the detector's fan-out of about 2.8
+* lead: the replica wordlines start from toggled and the data wordline from go, which follows toggled
+* through go's nand and copies of the detector, the sense enable gate and its driver, each switching
+* the same way as its original; the nand stands for the detector's longer delay on the slow fall of
+* rbl, so the lead cancels the gates from rbl to sae and leaves the window to rbl's own fall
+xld1 ngo_early ld1 vdd vss ctl_inv wn=0.42 wp=1.18 $ the detector's 1:2.8 ratio, rising like det
+xld1n vss ld1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy gate, with the next stage a fan-out of about 4
+xld1p vdd ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ dummy gate, with the next stage a fan-out of about 4
 xld2 ld1 vdd ld2 vdd vss ctl_nand2 wn=0.54 wp=0.6 $ the sense enable gate's 2:2.2 at its fan-out of about 3.9
 xld3 ld2 go vdd vss ctl_inv wn=1.4 wp=2.8 $ the sense enable driver's 1:2, go to seven gates and wire, about 20 fF
 xgo3 go ngo vdd vss ctl_inv wn=0.64 wp=1.28 $ complement for the latch resets
 
 * replica detector and the fired latch
-xdet rbl det vdd vss ctl_inv wn=0.5 wp=2.5 $ single-gate detector, strong pull-up trips it early on the falling rbl
+xdet rbl det vdd vss ctl_inv wn=1.0 wp=2.8 $ balanced, so that it trips near half the supply at every corner and temperature
 xf1 ngo firedb fired vdd vss ctl_nor2 wn=0.42 wp=3.36 $ reset by the end of go, strong pull-up because fired ends the wordline
 xf2 det fired firedb vdd vss ctl_nor2 wn=1.26 wp=1.68 $ set by the detector, ends the replica wordlines
 xlv1 fired lv fastb vdd vss ctl_nor2 $ the second replica wordline in fast mode only
@@ -106,14 +106,16 @@ xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 
 * wordline enable, stopped from the fired latch on a read and by the extension on a write
 xwe1 we_r nwe vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xce1 ce_r nce vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
+xrd0 we_r nce rden vdd vss ctl_nor2 $ a read with ce set, settled before toggled rises
 xwl1 fired nwe rdstop vdd vss ctl_nand2 $ low once a read has fired
 xwl2 go rdstop extn wlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ strong pull-up, its rise ends the wordline
 xwl3 wlenb wlen vdd vss ctl_inv wn=0.64 wp=1.28 $ four nand2 inputs of the row decoder and the wire
 
-* replica wordlines on reads only, from go_early through the row path's own gates: the wordline
-* enable gate, one enable stage of the row decoder and the row gate, each at its fan-out in the row
-* path; rwlb adds two cells in fast mode, so low-voltage mode discharges rbl at half the rate
-xrw1 go_early nwe firedb rwlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ as the wordline enable gate
+* replica wordlines on reads only, from toggled through the row path's own gates: the wordline enable
+* gate, one enable stage of the row decoder and the row gate, each at its fan-out in the row path;
+* rwlb adds two cells in fast mode, so low-voltage mode discharges rbl at half the rate
+xrw1 toggled rden firedb rwlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ as the wordline enable gate
 xrw2 rwlenb rwlen vdd vss ctl_inv wn=0.64 wp=1.28 $ as the wordline enable driver
 xrw2n vss rwlen vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ dummy gates: with the enable stage, wlen's four row enable inputs
 xrw2p vdd rwlen vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4 $ dummy gates: with the enable stage, wlen's four row enable inputs
@@ -161,9 +163,13 @@ xen2 restore rblup ndone_cycle vdd vss ctl_nand2 $ low at the end of an access
 xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
 xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 
-* replica bitline periphery, the devices of a data bitline at their own sizes
-xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the precharge pull-up, released from the first taper stage so it is off before rwla rises
+* replica bitline periphery: the devices of a data bitline
+xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the precharge pull-up at three and a half times a bitline's for the added load, released from the first taper stage so it is off before rwla rises
 xrwd rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ write driver drain, held off
+
+* load of two and a half bitlines more on rbl: the ratio of its four cells to its load sets the window
+xrbl_load rbl vss vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=67.2 ps=67.2 $ drains of 40 access devices, held off
+crbl_load rbl vss 14.5f $ wire of two and a half bitlines
 
 * rbl's sense node is the timing column's, behind the shared isolation devices as in a data column
 

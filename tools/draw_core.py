@@ -26,7 +26,7 @@ TAP_REACH = 15.0
 
 # margin left of the array for the wordline feeds and port labels
 MARGIN = 4850
-# x of the met1 feed that joins each replica wordline's four rows in the margin
+# x of the met1 feed that joins each replica wordline's two rows in the margin
 REPLICA_FEED = -MARGIN + 250
 
 
@@ -235,10 +235,9 @@ def draw_array(layout, cells):
         box(top, "met3", -MARGIN, y - 165, x_of["c0"] + CENTRE + 165, y + 165)
         label(top, "met3", f"wl{r}", -MARGIN + 165, y)
 
-    # replica wordlines: rwla on rows 0 to 3, rwlb on rows 4 to 7, the others on the ground rail;
-    # each carries only its four replica cells and a short feed, and the control block adds the rest
-    # of half a data wordline's load
-    feeds = {"rwla": (0, 1, 2, 3), "rwlb": (4, 5, 6, 7)}
+    # replica wordlines: rwla on rows 0 and 1, rwlb on rows 2 and 3, the others on the ground rail;
+    # each carries only its two replica cells and a short feed, since its driver is scaled to that load
+    feeds = {"rwla": (0, 1), "rwlb": (2, 3)}
     for name, rows in feeds.items():
         x = REPLICA_FEED
         ends = [wordline_y[r] for r in rows]
@@ -247,7 +246,7 @@ def draw_array(layout, cells):
             cut(top, "via", x, wordline_y[r])
             box(top, "met2", -MARGIN, wordline_y[r] - 160, x_of["rep"] + 400, wordline_y[r] + 160)
         label(top, "met2", name, -MARGIN + 100, wordline_y[rows[0]])
-    for r in range(8, ROWS):
+    for r in range(4, ROWS):
         rail = HEIGHT if not mirrored[r] else 0
         low, high = sorted((y_of[r] + (830 if not mirrored[r] else HEIGHT - 830), y_of[r] + rail))
         box(top, "met2", x_of["rep"] + 1000, low, x_of["rep"] + 1400, high)

@@ -7,8 +7,8 @@ ROWS = 16
 COLUMNS = 16
 TAP_AFTER_ROW = 7
 
-# each replica wordline carries four replica cells; the control block adds the rest of half a data
-# wordline's load
+# the replica wordlines carry only their own two replica cells each; their drivers in the control
+# block are scaled to that light load
 
 
 def main():
@@ -34,7 +34,7 @@ def main():
     edge_row("bot")
 
     for r in range(ROWS):
-        replica_wordline = "rwla" if r < 4 else "rwlb" if r < 8 else "vss"
+        replica_wordline = "rwla" if r < 2 else "rwlb" if r < 4 else "vss"
         lines += ["", f"* row {r}"]
         lines.append(f"xr{r}left vdd vdd vdd vss edge_cell")
         lines.append(f"xr{r}rep rbl {replica_wordline} vdd vss replica_cell")
