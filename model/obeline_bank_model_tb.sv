@@ -1,15 +1,15 @@
 `timescale 1ns/1ps
 module obeline_bank_model_tb #(
     parameter real    VSUP_FAST = 1.62, T_CLK_WL_FAST = 1.50, T_WL_RISE_FAST = 0.10,
-    parameter real    T_RWL_LEAD_FAST = 0.0, C_BL_FAST = 30.0, I_CELL_FAST = 100.0,
-    parameter real    I_REP_FAST = 100.0, DV_DET_FAST = 1.0, T_DET_FAST = 0.05,
-    parameter real    T_DET_SAE_FAST = 0.4625, T_SAE_Q_FAST = 0.85,
-    parameter integer K_FAST = 8,
+    parameter real    T_RWL_LEAD_FAST = 0.0, C_BL_FAST = 30.0, C_RBL_FAST = 70.0,
+    parameter real    I_CELL_FAST = 100.0, I_REP_FAST = 100.0, DV_DET_FAST = 0.8,
+    parameter real    T_DET_FAST = 0.05, T_DET_SAE_FAST = 0.36, T_SAE_Q_FAST = 0.85,
+    parameter integer K_FAST = 4,
     parameter real    VSUP_LV = 1.45, T_CLK_WL_LV = 2.25, T_WL_RISE_LV = 0.15,
-    parameter real    T_RWL_LEAD_LV = 0.0, C_BL_LV = 30.0, I_CELL_LV = 60.0,
-    parameter real    I_REP_LV = 60.0, DV_DET_LV = 0.9, T_DET_LV = 0.075,
-    parameter real    T_DET_SAE_LV = 1.2375, T_SAE_Q_LV = 1.75,
-    parameter integer K_LV = 4
+    parameter real    T_RWL_LEAD_LV = 0.0, C_BL_LV = 30.0, C_RBL_LV = 70.0,
+    parameter real    I_CELL_LV = 60.0, I_REP_LV = 60.0, DV_DET_LV = 0.72,
+    parameter real    T_DET_LV = 0.075, T_DET_SAE_LV = 0.93, T_SAE_Q_LV = 1.75,
+    parameter integer K_LV = 2
 );
     logic clk = 0, ce = 0, we = 0, lv = 0;
     logic [3:0] a = 0;
@@ -18,13 +18,14 @@ module obeline_bank_model_tb #(
 
     obeline_bank_model #(
         .VSUP_FAST(VSUP_FAST), .T_CLK_WL_FAST(T_CLK_WL_FAST), .T_WL_RISE_FAST(T_WL_RISE_FAST),
-        .T_RWL_LEAD_FAST(T_RWL_LEAD_FAST), .C_BL_FAST(C_BL_FAST), .I_CELL_FAST(I_CELL_FAST),
-        .I_REP_FAST(I_REP_FAST), .DV_DET_FAST(DV_DET_FAST), .T_DET_FAST(T_DET_FAST),
-        .T_DET_SAE_FAST(T_DET_SAE_FAST), .T_SAE_Q_FAST(T_SAE_Q_FAST), .K_FAST(K_FAST),
+        .T_RWL_LEAD_FAST(T_RWL_LEAD_FAST), .C_BL_FAST(C_BL_FAST), .C_RBL_FAST(C_RBL_FAST),
+        .I_CELL_FAST(I_CELL_FAST), .I_REP_FAST(I_REP_FAST), .DV_DET_FAST(DV_DET_FAST),
+        .T_DET_FAST(T_DET_FAST), .T_DET_SAE_FAST(T_DET_SAE_FAST), .T_SAE_Q_FAST(T_SAE_Q_FAST),
+        .K_FAST(K_FAST),
         .VSUP_LV(VSUP_LV), .T_CLK_WL_LV(T_CLK_WL_LV), .T_WL_RISE_LV(T_WL_RISE_LV),
-        .T_RWL_LEAD_LV(T_RWL_LEAD_LV), .C_BL_LV(C_BL_LV), .I_CELL_LV(I_CELL_LV),
-        .I_REP_LV(I_REP_LV), .DV_DET_LV(DV_DET_LV), .T_DET_LV(T_DET_LV),
-        .T_DET_SAE_LV(T_DET_SAE_LV), .T_SAE_Q_LV(T_SAE_Q_LV),
+        .T_RWL_LEAD_LV(T_RWL_LEAD_LV), .C_BL_LV(C_BL_LV), .C_RBL_LV(C_RBL_LV),
+        .I_CELL_LV(I_CELL_LV), .I_REP_LV(I_REP_LV), .DV_DET_LV(DV_DET_LV),
+        .T_DET_LV(T_DET_LV), .T_DET_SAE_LV(T_DET_SAE_LV), .T_SAE_Q_LV(T_SAE_Q_LV),
         .K_LV(K_LV)
     ) dut (.*);
 

@@ -27,16 +27,22 @@ class ModelError(Exception):
     pass
 
 
+# drawn replica cells on each replica wordline
+REPLICA_CELLS = 2
+
+
 @dataclass(frozen=True)
 class Mode:
     period_ns: float
     column_deck: str
     read_deck: str
+    replica_cells: int
 
 
+# rwla and rwlb in fast mode, rwla alone in low-voltage mode
 MODES = {
-    "fast": Mode(10.0, "benches/far_cell_fast.sp", "benches/read_fast.sp"),
-    "lv": Mode(20.0, "benches/far_cell_lv.sp", "benches/read_lv.sp"),
+    "fast": Mode(10.0, "benches/far_cell_fast.sp", "benches/read_fast.sp", 2 * REPLICA_CELLS),
+    "lv": Mode(20.0, "benches/far_cell_lv.sp", "benches/read_lv.sp", REPLICA_CELLS),
 }
 
 # far column slice: rising edges 3 to 6 read words 14, 15, 14 and 15 of the last column,
@@ -118,7 +124,8 @@ def net_capacitance(text, nets, subckt=None):
 # cells leave out is added here, so a changed drawing still reaches the model.
 SLICE = "benches/far_cell_column.sp"
 WORDLINES = {"wl14": ("bitcell", "wl", 1), "wl15": ("bitcell", "wl", 1),
-             "rwla": ("replica_cell", "wl", 4), "rwlb": ("replica_cell", "wl", 4)}
+             "rwla": ("replica_cell", "wl", REPLICA_CELLS),
+             "rwlb": ("replica_cell", "wl", REPLICA_CELLS)}
 # rounding of the slice's written loads
 LOAD_TOLERANCE_FF = 1.0
 
@@ -235,6 +242,8 @@ def column_parameters(mode, waves):
     if cell <= 0 or replica <= 0:
         raise WaveformError(f"cell currents of {cell:.1f} and {replica:.1f} uA")
     slope = _steepest_fall(waves, "bl", wordline, sense + 0.5)
+    replica_cells = MODES[mode].replica_cells
+    replica_slope = _steepest_fall(waves, "rbl", replica_wordline, detector)
 
     parameters = {
         "VSUP": level,
@@ -242,6 +251,8 @@ def column_parameters(mode, waves):
         "T_WL_RISE": wordline_high - wordline,
         "T_RWL_LEAD": wordline - replica_wordline,
         "C_BL": cell / slope,
+        "C_RBL": replica_cells * replica / replica_slope,
+        "K": replica_cells,
         "I_CELL": cell,
         "I_REP": replica,
         "DV_DET": level - waves.at("rbl", trip),
@@ -255,8 +266,9 @@ def column_parameters(mode, waves):
     near_output = _first(waves, "q", half, near_sense, near + period, True)
     parameters["T_SAE_Q"] = max(output - sense, near_output - near_sense)
 
-    # for the comparison only: the slice's own wordline to sae and differential
+    # for the comparison only: the slice's own replica time, wordline to sae and differential
     measured = {
+        "t_rbl_ns": detector - replica_wordline,
         "t_wl_sae_ns": sense - wordline,
         "dv_pct": (waves.at("blb", sense) - waves.at("bl", sense)) / level * 100,
         "t_access_ns": max(output - clock, near_output - near),
@@ -315,6 +327,15 @@ def parse_figures(text):
     return values
 
 
+def check_differential(model):
+    """A differential at or below zero has sae ahead of the far cell's current, a failed read."""
+    for mode in ("fast", "lv"):
+        value = model[f"dv_model_{mode}_pct"]
+        if value <= 0:
+            raise ModelError(f"{mode} mode: the model's differential at sae is {value:.2f}%, "
+                             f"sae rises before the far cell conducts")
+
+
 def access_error(model_ns, transistor_ns):
     """The worse of the modes' |model - transistor| / transistor, in percent."""
     errors = []
@@ -344,6 +365,7 @@ def run(folder, header, netlist):
     model = model_figures(parameters, folder)
     if model["model_errors"]:
         raise ModelError(f"the model read {int(model['model_errors'])} words wrong")
+    check_differential(model)
 
     transistor = {}
     for mode in MODES:

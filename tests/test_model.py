@@ -73,17 +73,28 @@ def test_known_parameters(tmp_path):
     assert parameters["I_CELL"] == pytest.approx(CELL_UA)
     assert parameters["I_REP"] == pytest.approx(REPLICA_UA)
     assert parameters["C_BL"] == pytest.approx(CELL_UA / 5.0, rel=0.02)
+    assert parameters["K"] == 4
+    assert parameters["C_RBL"] == pytest.approx(4 * REPLICA_UA / 10.0, rel=0.02)
     assert parameters["DV_DET"] == pytest.approx(1.15, abs=0.01)
     assert parameters["T_DET"] == pytest.approx(0.025, abs=0.003)
     assert parameters["T_DET_SAE"] == pytest.approx(0.16, abs=0.003)
     assert parameters["T_SAE_Q"] == pytest.approx(0.45, abs=0.003)
     assert "T_STRETCH" not in parameters
+    assert measured["t_rbl_ns"] == pytest.approx(0.19, abs=0.003)
     assert measured["t_wl_sae_ns"] == pytest.approx(0.15, abs=0.003)
 
 
 def test_steeper_bitline_is_a_smaller_capacitance(tmp_path):
     parameters, _ = model.column_parameters("fast", synthetic(tmp_path / "c.data", bl_slope=10.0))
     assert parameters["C_BL"] == pytest.approx(CELL_UA / 10.0, rel=0.02)
+    assert parameters["C_RBL"] == pytest.approx(4 * REPLICA_UA / 10.0, rel=0.02)
+
+
+def test_replica_bitline_capacitance_counts_the_cells_of_the_mode(tmp_path):
+    fast, _ = model.column_parameters("fast", synthetic(tmp_path / "f.data"))
+    low, _ = model.column_parameters("lv", synthetic(tmp_path / "l.data", mode="lv"))
+    assert (fast["K"], low["K"]) == (4, 2)
+    assert low["C_RBL"] == pytest.approx(fast["C_RBL"] / 2, rel=0.02)
 
 
 @pytest.mark.parametrize("far_q, near_q, expected", [(1.7, 1.8, 0.45), (1.9, 1.6, 0.55)])
@@ -97,6 +108,8 @@ def test_low_voltage_mode_takes_the_fast_parameters(tmp_path):
     parameters, measured = model.column_parameters("lv", synthetic(tmp_path / "c.data", mode="lv"))
     assert parameters["T_CLK_WL"] == pytest.approx(1.2, abs=0.003)
     assert parameters["T_RWL_LEAD"] == pytest.approx(0.2, abs=0.003)
+    assert parameters["K"] == 2
+    assert parameters["C_RBL"] == pytest.approx(2 * REPLICA_UA / 10.0, rel=0.02)
     assert parameters["DV_DET"] == pytest.approx(1.15, abs=0.01)
     assert parameters["T_DET"] == pytest.approx(0.025, abs=0.003)
     assert parameters["T_DET_SAE"] == pytest.approx(0.16, abs=0.003)
@@ -142,11 +155,11 @@ def test_missing_waveform_fails(tmp_path):
 
 KNOWN = {
     "fast": {"VSUP": 1.8, "T_CLK_WL": 1.0, "T_WL_RISE": 0.1, "T_RWL_LEAD": 0.1, "C_BL": 30.0,
-             "I_CELL": 150.0, "I_REP": 150.0, "DV_DET": 1.2, "T_DET": 0.03, "T_DET_SAE": 0.15,
-             "T_SAE_Q": 0.4},
+             "C_RBL": 60.0, "I_CELL": 150.0, "I_REP": 150.0, "DV_DET": 1.2, "T_DET": 0.03,
+             "T_DET_SAE": 0.15, "T_SAE_Q": 0.4, "K": 4},
     "lv": {"VSUP": 1.55, "T_CLK_WL": 1.5, "T_WL_RISE": 0.12, "T_RWL_LEAD": 0.12, "C_BL": 32.0,
-           "I_CELL": 120.0, "I_REP": 120.0, "DV_DET": 1.1, "T_DET": 0.05, "T_DET_SAE": 0.2,
-           "T_SAE_Q": 0.45},
+           "C_RBL": 64.0, "I_CELL": 120.0, "I_REP": 120.0, "DV_DET": 1.1, "T_DET": 0.05,
+           "T_DET_SAE": 0.1, "T_SAE_Q": 0.45, "K": 2},
 }
 
 
@@ -155,13 +168,13 @@ def test_model_composes_its_equations(tmp_path):
         pytest.fail("Icarus Verilog is not installed")
     figures = model.model_figures(KNOWN, tmp_path)
 
-    # fast: replica 0.05 + 30 * 1.2 / (8 * 150) + 0.03 = 0.11 ns, wordline to sae 0.16 ns
-    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.16, abs=0.001)
-    assert figures["t_model_fast_ns"] == pytest.approx(1.56, abs=0.002)
-    assert figures["dv_model_fast_pct"] == pytest.approx(150 * 0.11 / 30 / 1.8 * 100, abs=0.05)
+    # fast: replica 0.05 + 60 * 1.2 / (4 * 150) + 0.03 = 0.2 ns, wordline to sae 0.25 ns
+    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.25, abs=0.001)
+    assert figures["t_model_fast_ns"] == pytest.approx(1.65, abs=0.002)
+    assert figures["dv_model_fast_pct"] == pytest.approx(150 * 0.2 / 30 / 1.8 * 100, abs=0.05)
 
-    # lv: rwla alone, replica 0.06 + 32 * 1.1 / (4 * 120) + 0.05, by the same equation
-    t_wl_sae = 0.06 + 32 * 1.1 / 480 + 0.05 - 0.12 + 0.2
+    # lv: rwla alone, replica 0.06 + 64 * 1.1 / (2 * 120) + 0.05, by the same equation
+    t_wl_sae = 0.06 + 64 * 1.1 / 240 + 0.05 - 0.12 + 0.1
     assert figures["t_wl_sae_lv_ns"] == pytest.approx(t_wl_sae, abs=0.001)
     assert figures["t_model_lv_ns"] == pytest.approx(1.5 + t_wl_sae + 0.45, abs=0.002)
     dv = 120 * (t_wl_sae - 0.06) / 32 / 1.55 * 100
@@ -190,9 +203,29 @@ def test_fewer_replica_cells_slow_the_model(tmp_path):
     if not shutil.which("iverilog"):
         pytest.fail("Icarus Verilog is not installed")
     slow = {mode: dict(values) for mode, values in KNOWN.items()}
-    slow["fast"]["I_REP"] = 75.0
+    slow["fast"]["K"] = 2
     figures = model.model_figures(slow, tmp_path)
-    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.16 + 0.03, abs=0.001)
+    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.25 + 0.12, abs=0.001)
+
+
+def test_replica_discharge_takes_the_replica_bitline(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.fail("Icarus Verilog is not installed")
+    changed = {mode: dict(values) for mode, values in KNOWN.items()}
+    changed["fast"]["C_BL"] = 60.0
+    changed["fast"]["C_RBL"] = 90.0
+    figures = model.model_figures(changed, tmp_path)
+    assert figures["t_wl_sae_fast_ns"] == pytest.approx(0.25 + 0.06, abs=0.001)
+    assert figures["dv_model_fast_pct"] == pytest.approx(150 * 0.26 / 60 / 1.8 * 100, abs=0.05)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lv"])
+def test_differential_at_or_below_zero_fails(mode):
+    figures = {"dv_model_fast_pct": 25.0, "dv_model_lv_pct": 40.0}
+    model.check_differential(figures)
+    figures[f"dv_model_{mode}_pct"] = -3.0
+    with pytest.raises(model.ModelError):
+        model.check_differential(figures)
 
 
 @pytest.mark.parametrize("model_ns", [{"fast": 2.2, "lv": 4.2}, {"fast": 2.1, "lv": 4.4}])
@@ -240,7 +273,7 @@ C0 wl15 vss 40f
 C1 bl15 wl15 1.5e-15
 C2 wl14 vss 31f
 C3 rwla vss 20.1f
-C4 vss rwlb 12.1f
+C4 vss rwlb 5.8f
 C5 wl14 vss 0.25p
 .ends array
 """
@@ -250,16 +283,16 @@ def test_wordline_loads_are_the_extracted_excess(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(ARRAY)
     lines = model.wordline_loads(netlist).splitlines()
-    # the array's capacitance less the slice's 29.4 fF (8.1 fF) and its drawn cells' 2 fF (4 x 1 fF)
+    # the array's capacitance less the slice's 29.4 fF (4.2 fF) and its drawn cells' 2 fF (2 x 1 fF)
     assert "cextracted_wl15 wl15 vss 10.100f" in lines
     assert "cextracted_wl14 wl14 vss 249.600f" in lines
-    assert "cextracted_rwla rwla vss 8.000f" in lines
+    assert "cextracted_rwla rwla vss 13.900f" in lines
     assert "cextracted_rwlb rwlb vss 0.000f" in lines
 
 
 def test_extracted_wordline_below_the_estimate_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(ARRAY.replace("C4 vss rwlb 12.1f", "C4 vss rwlb 10.9f"))
+    netlist.write_text(ARRAY.replace("C4 vss rwlb 5.8f", "C4 vss rwlb 4.9f"))
     with pytest.raises(model.ModelError):
         model.wordline_loads(netlist)
 
