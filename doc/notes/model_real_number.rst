@@ -12,21 +12,29 @@ time is composed from the stages of the read path:
 ==========================  ====================================================================
 Term                        Equation
 ==========================  ====================================================================
-replica, rwla to detector   t_rbl = T_WL_RISE / 2 + C_BL x DV_DET / (K x I_REP) + T_DET
+replica, rwla to detector   t_rbl = T_WL_RISE / 2 + C_RBL x DV_DET / (K x I_REP) + T_DET
 wordline to sae             t_wl_sae = t_rbl - T_RWL_LEAD + T_DET_SAE
 differential at sae         dv = min(I_CELL x (t_wl_sae - T_WL_RISE / 2) / C_BL, VSUP)
 clock to q                  t_access = T_CLK_WL + t_wl_sae + T_SAE_Q
 ==========================  ====================================================================
 
 The replica cells and the far cell are taken to conduct their full read current from half a
-wordline rise (50% to 90%) after the wordline's midpoint. rbl is taken to carry the load of a data
-bitline, as the architecture asks, so the replica discharge uses the data bitline's capacitance.
-K is 8 in fast mode (four cells on rwla and four on rwlb) and 4 in low-voltage mode (rwla alone).
-Both modes use the same equations, because the detector drives sae through the same nand2 and
-driver in either mode. Each parameter has a fast-mode and a low-voltage value (suffix _FAST or
-_LV), and every one can be set at instantiation. The defaults are the plan's budget at ss and the
-lowest supply of each mode (2.95 ns and 5.5 ns), with T_DET_SAE taking what the replica leaves of
-the wordline-to-sae budget (0.60 ns and 1.5 ns).
+wordline rise (50% to 90%) after the wordline's midpoint. rbl carries two and a half bitlines of
+load more than a data bitline (about 40 fF, the held-off drains and wire in the control block), so
+the replica discharge takes rbl's own capacitance C_RBL and the far bitline takes C_BL. K is 4 in
+fast mode (two cells on rwla and two on rwlb) and 2 in low-voltage mode (rwla alone). The replica
+wordlines start from toggled, and the data wordline from go, which follows toggled through go's
+nand2 and copies of the detector, the sense enable gate and its driver. T_RWL_LEAD is that lead.
+It is built to cancel T_DET and T_DET_SAE, so that the window between the data wordline and sae is
+rbl's own fall. Both modes use the same equations, because sae is the driver of
+nand2(det, read) in either mode.
+
+Each parameter has a fast-mode and a low-voltage value (suffix _FAST or _LV), and every one can be
+set at instantiation. The defaults are the plan's budget at ss and the lowest supply of each mode
+(2.95 ns and 5.5 ns). T_CLK_WL, T_SAE_Q and the wordline-to-sae total (0.60 ns and 1.5 ns) are the
+budget's numbers. The replica's defaults (C_RBL of 70 fF, a trip at about half the supply) are
+estimates, the lead is left at zero, and T_DET_SAE takes what the replica leaves of the
+wordline-to-sae budget (0.36 ns and 0.93 ns).
 
 Parameter extraction
 --------------------
@@ -39,15 +47,15 @@ replica cell, have their wordline and bitlines held at the supply, and give the 
 All timing comes from the read of word 15 after word 14.
 
 The slice's wordlines first carried the wire estimate of the schematic array, 5 fF each, while
-the extracted array gives 31.2 fF on wl15 and on each replica wordline (the sum of its capacitors
+the extracted array then gave 31.2 fF on wl15 and on each replica wordline (the sum of its capacitors
 on the net). With the estimate alone the slice raised wl15 0.17 ns earlier than the macro in
 low-voltage mode at ss, and the model was 6.35% faster than the macro there. The slice now carries
 the extracted array's wire load less that of its own drawn cells (29.4 fF on each wordline, and
-8.1 fF on each replica wordline, of whose 14.9 fF its four drawn replica cells hold the rest), and
-its bitlines carry no estimate, because its 16 drawn cells
-already hold more than the array's 5.8 fF. The bench still reads the array's capacitors from the
-corner's netlist and adds to wl14, wl15, rwla and rwlb whatever the slice's load and its drawn
-cells leave out (under 0.3 fF at tt), so that a changed drawing reaches the model.
+4.2 fF on each replica wordline, of whose 7.6 fF its two drawn replica cells hold the rest), and
+its bitlines carry no estimate, because its 16 drawn cells already hold more than the array's
+5.8 fF. The bench still reads the array's capacitors from the corner's netlist and adds to wl14,
+wl15, rwla and rwlb whatever the slice's load and its drawn cells leave out (0.21 fF or less at
+tt), so that a changed drawing reaches the model.
 
 ============  ===================================================================================
 Parameter     Measurement in the slice
@@ -58,6 +66,8 @@ T_RWL_LEAD    rwla at 50% ahead of wl15 at 50% (positive when rwla leads)
 I_CELL        current of the data probe cell, bitline at the supply
 I_REP         current of the replica probe cell
 C_BL          I_CELL over the steepest fall of bl
+K             replica cells on the rising replica wordlines (4 fast, 2 low-voltage), as drawn
+C_RBL         K x I_REP over the steepest fall of rbl between rwla at 50% and det at 50%
 DV_DET        fall of rbl where it meets the detector's rising output (the trip)
 T_DET         trip to the detector output at 50%
 T_DET_SAE     detector output at 50% to sae at 50%
@@ -69,7 +79,9 @@ The model then runs in Icarus (model/obeline_bank_model_tb.sv) with those parame
 low-voltage mode at 50 MHz after a cycle with ce low. The bench times the model's q from the clock
 edge, and runs read_fast and read_lv of the whole macro (periphery schematic, array extracted) at
 the same corner from a power-up start. access_err_pct is the larger of the two modes'
-errors, each the magnitude of (model - transistor) / transistor.
+errors, each the magnitude of (model - transistor) / transistor. The bench fails when the model's
+differential in either mode is at or below zero, because sae would then rise before the far cell
+conducts and the read would fail.
 
 Result
 ------
@@ -127,43 +139,60 @@ model_access stays met.
 Later change
 ------------
 
-The low-voltage stretch chain (detector output to swn, then a nand3 into the sae driver) was
-removed, and the replica cells were doubled to four on rwla and four on rwlb. The redesigned
-replica's own cell count now sets the stretch: lv holds rwlb low, so rbl discharges through half the
-cells in low-voltage mode. The model lost T_STRETCH, K went from 4 to 8 in fast mode and from 2 to 4
-in low-voltage mode, and both modes take T_DET_SAE from the detector output to sae. The replica
-wordlines now start from go_early through copies of the row path and lead the data wordline, so
-T_RWL_LEAD is positive. The Result and Planted fault tables above were made before this change.
+The replica was redesigned at commit fb81466. It has two replica cells on rwla and two on rwlb
+(rows 0 to 3 of the replica column), so K is 4 in fast mode and 2 in low-voltage mode. rbl carries
+two and a half bitlines of added load, the detector is balanced (1.0/2.8 um) and trips near half the
+supply, and the replica wordlines start from toggled while the data wordline starts from go, behind
+the lead of go's nand2 and copies of the detector, the sense enable gate and its driver. The
+stretch chain is gone, and sae is the driver of nand2(det, read) in both modes. The model gained
+C_RBL, and the bench counts two drawn cells on each replica wordline. The Result and Planted fault
+tables above were made before this change.
 
-``signoff sim signoff/obeline_bank.toml model --corner CORNER --out build/NAME`` at commit 1b2065c,
+``signoff sim signoff/obeline_bank.toml model --corner CORNER --out build/NAME`` at commit d9ab031,
 model parameters from the slice (periphery schematic, bitcells extracted, wordline wires from the
-extracted array), transistor access from the macro (periphery schematic, array extracted):
+extracted array), transistor access from the macro (periphery schematic, array extracted), fast mode
+at the corner's vdd and low-voltage mode at its vlv:
 
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner  Model fast  Macro fast  Model lv    Macro lv    Error       dv model    dv slice
         (ns)        (ns)        (ns)        (ns)        (%)         fast (%)    fast (%)
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt      1.826       1.802       2.451       2.447       1.35        29.58       30.83
-ss      2.772       2.726       3.767       3.932       4.19        35.85       38.63
+tt      1.871       1.816       2.572       2.581       3.03        26.60       23.65
+ss      2.810       2.777       4.044       4.152       2.61        27.60       26.92
 ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The measured lead is 0.126 ns (fast) and 0.161 ns (low-voltage) at tt, and 0.170 ns and 0.251 ns
-at ss. rwla rises like wl15 (50% to 90% within 7 ps of it), so T_WL_RISE taken from wl15 holds for
-the replica. The replica's discharge term is now shorter than half the wordline rise (20 ps
-against 75 ps in fast mode at tt), so rbl reaches the detector's trip while rwla is still rising,
-and the cells do not reach the full current that the equation assumes before the trip. At its
-steepest rbl falls at 28% to 47% of K x I_REP / C_BL (rbl's own capacitance was not measured apart
-from the data bitline's). The model's wordline-to-sae time differs from the slice's by up to 41 ps.
+Each run took about 210 s on one core. The slice's own clock to q is 1.834 ns and 2.552 ns at tt and
+2.789 ns and 4.049 ns at ss, within 2.5% of the macro in every case.
 
-======  ====  ==============  ==============  ==========  ==========
-Corner  Mode  t_wl_sae model  t_wl_sae slice  dv model    dv slice
-                (ns)            (ns)            (%)         (%)
-======  ====  ==============  ==============  ==========  ==========
-tt      fast  0.138           0.117           29.58       30.83
-tt      lv    0.217           0.229           43.07       50.47
-ss      fast  0.209           0.215           35.85       38.63
-ss      lv    0.291           0.331           38.52       43.43
-======  ====  ==============  ==============  ==========  ==========
+The replica's parts, from the same runs (t_rbl from rwla at 50% to det at 50%):
 
-At ss in low-voltage mode most of the access error lies between the slice and the macro, because the
-slice's own clock to q is 3.748 ns against the macro's 3.932 ns, and the model gives 3.767 ns.
+======  ====  ========  ========  ==========  ==========  ==========  ==========  ==========  ========
+Corner  Mode  C_BL      C_RBL     t_rbl       t_rbl       T_RWL_LEAD  t_wl_sae    t_wl_sae    dv slice
+                                  model       slice                   model       slice
+              (fF)      (fF)      (ns)        (ns)        (ns)        (ns)        (ns)        (%)
+======  ====  ========  ========  ==========  ==========  ==========  ==========  ==========  ========
+tt      fast  22.0      80.4      0.238       0.203       0.248       0.131       0.096       23.65
+tt      lv    25.5      66.7      0.426       0.419       0.353       0.275       0.268       62.54
+ss      fast  23.8      83.5      0.353       0.340       0.366       0.186       0.173       26.92
+ss      lv    24.4      68.8      0.645       0.686       0.503       0.425       0.466       77.78
+======  ====  ========  ========  ==========  ==========  ==========  ==========  ==========  ========
+
+The model's low-voltage differential is 57.55% at tt and 73.87% at ss.
+
+C_RBL is an effective capacitance. The measured C_BL plus the control block's added load of about
+40 fF gives 62 fF to 66 fF, while the steepest fall of rbl gives 67 fF to 84 fF. rbl falls fastest
+while rwla is still below the supply (1.60 V of 1.80 V in fast mode at tt) and rbl is near half the
+supply, so the cells carry less than their probe current. The slice deck's maximum step of 100 ps
+also leaves the samples of rbl's fall about 50 ps apart (fast mode at tt), which flattens the
+steepest slope.
+
+With those values the equation holds t_rbl to within 7 ps in low-voltage mode at tt and 13 ps in
+fast mode at ss. In fast mode at tt it is 35 ps long, because rbl's fall, extended back from the
+trip at its steepest slope, starts 40 ps after rwla's midpoint rather than the assumed 75 ps (half
+the wordline rise). In low-voltage mode at ss it is 41 ps short. The lead exceeds T_DET +
+T_DET_SAE by 82 ps to 152 ps, so sae rises sooner after the data wordline than rbl's fall alone
+would set.
+
+DV_DET is 70% to 81% of the supply. rbl meets the rising det well below the balanced detector's
+static trip, because det lags a fast rbl, so DV_DET holds part of the detector's delay and T_DET
+(24 ps to 69 ps) the rest.
