@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan,
-a second time by reading the plan against the specification (R17, R18), and a third time on the
-built macro by reading its netlists and running it on the schematic (R19 to R24). The findings are
+a second time by reading the plan against the specification (R17, R18), a third time on the
+built macro by reading its netlists and running it on the schematic (R19 to R24), and twice more on
+the signed-off macro and on the plan's next steps (R25 to R35, R39, R40; R36 to R38 belong to the
+redundant column, which is not built yet). The findings are
 kept here in the project's terms, each with the test or run that covers it. Where that test or run waits for later
 work (corners, layout, the model, the controller, the bridge study), the item is on the list in
 signoff/pending and the table says so.
@@ -237,3 +239,106 @@ configuration; ``tests/...`` is a pytest test.
        are used (doc/notes/register_bank_clock.rst).
      - the idle supply current idle_ua of the power_up bench (clock running, ce low), printed for
        the datasheet.
+   * - R25
+     - The replica wordline's long-channel pull-up would race ahead of the data wordline path at ss
+       and sf, 1.98 V, 125 C, and leave 7.5 to 12% at sae. Measured on the landed macro: 20.5% and
+       27.2%, but with only 75 ps and 62 ps from wordline to sae, a race between two gate paths.
+     - refuted as stated, folded into R26
+     - The redesign of R26.
+     - read_fast at ss and sf, 1.98 V, 125 C in make range (doc/notes/range.rst): 27.3% and 20.2%,
+       98 ps and 49 ps, no wrong bit. The crossings run read_fast at ss and ff with the wires scaled.
+   * - R26
+     - The far cell's differential did not follow the cell: 15.0% (ff, 1.98 V, 125 C) to 85.9% (sf,
+       1.62 V, -40 C) over the processes at both ends of supply and temperature, and 7.65% mean - 3
+       sigma under mismatch at ff, where no mismatch row ran.
+     - serious
+     - The replica wordlines come from copies of the row path, every gate from rbl to sae is
+       cancelled by a lead of copies of the same gates, the detector is balanced, and rbl carries
+       two and a half bitlines more for its four cells (doc/notes/replica_tracking.rst).
+     - make range: 20.2 to 46.5% over the 20 points. far_cell_mismatch_fast now at ss, sf and ff;
+       at ff 11.26% mean - 3 sigma over 25 samples, over the 10% floor and under the plan's 12%
+       (on the list in signoff/pending). The rows read_dv_fast, read_dv_fast_range and
+       read_window_fast (the last 46.5% against 45%, on the list).
+   * - R27
+     - The corners' res and cap settings reach no wire of this design, so the passive crossings
+       repeated the locked ss and ff corners, and the crossings note credited a passive spread that
+       was never simulated.
+     - minor
+     - The crossings note and the datasheet say that res and cap change no wire. make crossings also
+       runs read_fast at ss and ff with every estimated wire capacitor and the extracted array's
+       wordline, replica wordline and bitline capacitors scaled by 0.85 and 1.15
+       (tools/crossings/wires.py).
+     - make crossings, recorded in doc/notes/crossings.rst.
+   * - R28
+     - The plan gave pattern_fast 2 minutes of one core; with the array extracted it takes about 4.
+     - minor
+     - The plan's budgets with the extracted array: 4 minutes for a pattern bench and 2 for a read
+       bench.
+     - CI's run times in doc/notes/cpu_time.rst; the low-voltage pattern's overrun stays on the list.
+   * - R29
+     - Setup was measured at ss, -40 C and ff, 125 C only, and the long input inverters are slowest
+       hot.
+     - minor
+     - make window also runs setup at ss and sf, 125 C, and hold at fs, -40 C, in both modes.
+     - The datasheet's setup and hold section: no new point is worse than the published 0.30/0.50 ns
+       setup and 0.15/0.20 ns hold (388ff87's circuit).
+   * - R30
+     - The results tables marked the macro benches, whose array is extracted, as schematic, and the
+       cell benches as configured.
+     - moderate
+     - tools/results_table.py marks each row from its bench's cells: extracted array with schematic
+       periphery, extracted array cells with schematic periphery, extracted bitcell, schematic,
+       model, RTL or routed layout.
+     - tests/test_results_table.py; the tables of the README and the datasheet.
+   * - R31
+     - The sign-off always ran six simulations at a time, and on a machine with less free memory the
+       kernel killed ten runs.
+     - moderate
+     - The Makefile chooses the number of runs at a time from MemAvailable (3.5 GB a run) and the
+       cores, and prints its choice; the README says so.
+     - .ci/run's log (the line "signoff runs at a time").
+   * - R32
+     - The datasheet said that the replica wordline driver was never run under mismatch, but the far
+       column benches vary every device of their slice.
+     - minor
+     - The datasheet's "Not covered" and the note on the replica wordline's wire were corrected.
+     - A sample deck of far_cell_fast, read: it sets MC_MM_SWITCH = 1 with the kit's continuous
+       models.
+   * - R33
+     - The timing column's done could end sae before a data column near the floor resolves. Measured
+       on the landed macro: no wrong read down to 5.8% at sae.
+     - checked, no fault
+     - Kept as rows: every mismatch sample of the far column must read right, and a far column bench
+       with a weak far cell (access devices 0.35 um long) reads near the floor.
+     - far_cell_reads_fast and far_cell_reads_lv (ss, sf, ff), and far_cell_weak_reads (ss, ff), 25
+       samples each in fast mode.
+   * - R34
+     - A nominal band of 15 to 45% admits R26's own case: 15% nominal gave 7.65% at mean - 3 sigma.
+     - serious
+     - The nominal floor at each corner is 12% plus three measured sigmas, and far_cell_fast runs at
+       ff as well as ss and sf.
+     - far_cell_mismatch_fast at ss, sf and ff in CI; tt and fs in make mismatch
+       (doc/notes/far_cell_mismatch.rst). At ff the floor is missed by 0.74 points (on the list).
+   * - R35
+     - Adding rbl load together with replica cells leaves rbl's fall unchanged, so the replica's share
+       of the window never grows; without a lead the window passes 45%.
+     - serious
+     - The lead of copies of the gates from rbl to sae, and load added at a fixed cell count.
+     - The attempts in doc/notes/replica_tracking.rst: 4, 6, 8 and 12 cells at a bitline's load
+       changed the range by a few points (attempts 1, 2, 3, 6), while load at four cells moved it in
+       step (attempts 8 to 11).
+   * - R39
+     - At ss, -40 C, 1.98 V, sae fired with ce low 1 ns after the supply ramp, and q left its start
+       value before the first read.
+     - moderate
+     - The cause was the ce register's start bias: its slave nodes, biased 0.15 V apart, rose
+       together with the supply and the keeper set it, so a read ran with ce low. Every register,
+       latch and output latch now starts 0.4 V apart (doc/notes/start_state_under_mismatch.rst).
+     - read_errors_cold_top (read_fast at ss, -40 C, 1.98 V, no wrong bit); power_up at that point.
+   * - R40
+     - Under mismatch the output latches, biased 0.15 V through the 2 ns supply ramp, came up by
+       their own mismatch, so pattern_fast counted wrong bits before its first read.
+     - moderate
+     - The start state of R39, which holds under mismatch; every check stays as it was.
+     - make montecarlo: pattern_fast at ff and sf, 6 samples each
+       (doc/notes/start_state_under_mismatch.rst).

@@ -70,18 +70,18 @@ xdm5 tqd tqdn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the comparison
 xph tqd phen phenb ph phb vdd vss ctl_latch
 xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
 xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
-xx3 xa xb toggled vdd vss ctl_nand2 $ minimum nand
-xgo1 toggled ce_r ngo_early vdd vss ctl_nand2 $ first stage of the lead
+xx3 xa xb toggled vdd vss ctl_nand2 wn=1.68 wp=1.68 $ gives toggled, which starts the replica, an edge as sharp as go's
+xgo1 toggled ce_r ngo_early vdd vss ctl_nand2 wn=1.68 wp=1.68 $ first stage of the lead, twice the minimum so that its delay varies less under mismatch
 
 * lead: the replica wordlines start from toggled and the data wordline from go, which follows toggled
 * through go's nand and copies of the detector, the sense enable gate and its driver, each switching
 * the same way as its original; the nand stands for the detector's longer delay on the slow fall of
 * rbl, so the lead cancels the gates from rbl to sae and leaves the window to rbl's own fall
-xld1 ngo_early ld1 vdd vss ctl_inv wn=0.42 wp=1.18 $ the detector's 1:2.8 ratio, rising like det
-xld1n vss ld1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy gate, with the next stage a fan-out of about 4
-xld1p vdd ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ dummy gate, with the next stage a fan-out of about 4
-xld2 ld1 vdd ld2 vdd vss ctl_nand2 wn=0.54 wp=0.6 $ the sense enable gate's 2:2.2 at its fan-out of about 3.9
-xld3 ld2 go vdd vss ctl_inv wn=1.4 wp=2.8 $ the sense enable driver's 1:2, go to seven gates and wire, about 20 fF
+xld1 ngo_early ld1 vdd vss ctl_inv wn=0.84 wp=2.36 $ the detector's 1:2.8 ratio, rising like det, at twice the minimum for matching
+xld1n vss ld1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy gate, with the next stage a fan-out of about 2.3
+xld1p vdd ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ dummy gate, with the next stage a fan-out of about 2.3
+xld2 ld1 vdd ld2 vdd vss ctl_nand2 wn=1.08 wp=1.2 $ the sense enable gate's 2:2.2 ratio at half its width, falling like saen
+xld3 ld2 go vdd vss ctl_inv wn=1.4 wp=2.8 $ the sense enable driver's 1:2, rising like sae, into go's seven gates and wire, about 20 fF
 xgo3 go ngo vdd vss ctl_inv wn=0.64 wp=1.28 $ complement for the latch resets
 
 * replica detector and the fired latch
@@ -116,9 +116,9 @@ xwl3 wlenb wlen vdd vss ctl_inv wn=0.64 wp=1.28 $ four nand2 inputs of the row d
 * gate, one enable stage of the row decoder and the row gate, each at its fan-out in the row path;
 * rwlb adds two cells in fast mode, so low-voltage mode discharges rbl at half the rate
 xrw1 toggled rden firedb rwlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ as the wordline enable gate
-xrw2 rwlenb rwlen vdd vss ctl_inv wn=0.64 wp=1.28 $ as the wordline enable driver
-xrw2n vss rwlen vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ dummy gates: with the enable stage, wlen's four row enable inputs
-xrw2p vdd rwlen vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4 $ dummy gates: with the enable stage, wlen's four row enable inputs
+xrw2 rwlenb rwlen vdd vss ctl_inv wn=1.28 wp=2.56 $ twice the wordline enable driver, so that its delay varies less under mismatch
+xrw2n vss rwlen vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ dummy gates: with the enable stage, wlen's four row enable inputs
+xrw2p vdd rwlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ dummy gates: with the enable stage, wlen's four row enable inputs
 crwlen rwlen vss 9f $ wlen's wire in the row decoder and at the top
 xrw3 vdd rwlen rg vdd vss row_enable
 xrw3n vss rg vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ dummy gates: with the two replica row gates, an enabled line's four

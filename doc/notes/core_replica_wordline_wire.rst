@@ -54,5 +54,15 @@ Length    dv tt (%)   dv ff (%)   dv fs (%)
 
 dv is dv_far_pct of pattern_fast. 0.35 um left dv_fast at its 10% floor at ff and 0.45 um passed
 the sense_window bound of 50% at tt, so the pull-up is 0.4 um long. The differential is steep in
-this length, so the replica driver's pfet under mismatch is a risk that no bench here runs: the
-far-cell mismatch benches put only the far column's cells and sense amplifier under mismatch.
+this length. The far-cell mismatch benches run the kit's mismatch on every device of their column
+slice (their sample decks set MC_MM_SWITCH = 1 with the kit's continuous models), so that pfet was
+under mismatch in their samples too.
+
+Later change: the row path copied
+---------------------------------
+
+The long pull-up made the window follow one pfet's ramp rather than the cell (the note on the
+replica that follows the far cell). The replica wordlines now come from a copy of the row path, and
+ctl_rwl_gate is the row gate with a quarter of its driver. It drives a quarter of a data wordline's
+load: the two replica cells and the drawn feed, with dummy access gates in the control block for
+the rest. The drawn array is unchanged.

@@ -145,3 +145,7 @@ To bring the supply current under its limit, the replica wordlines lost their co
 on reads only, their driver was scaled to the light load, the sae driver is 5.5/11 um and rbl now
 carries the timing column's sense node and the resized column devices (the notes on the supply
 current, the replica wordline's wire and the timing column).
+
+The replica was then redesigned to follow the far cell (the note on the replica that follows the
+far cell). The stretch stages after the detector are gone: the lv pin only stops rwlb, so
+low-voltage mode discharges the same rbl load with two cells instead of four.

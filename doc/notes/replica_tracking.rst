@@ -1,0 +1,136 @@
+Replica that follows the far cell
+=================================
+
+Design
+------
+
+sae must rise when the far cell has built a fixed share of the supply on its bitline, whatever the
+process, supply and temperature. The replica does this when three things hold:
+
+- the replica wordlines rise like a data wordline, through gates of the row path's own kinds at
+  their own fan-outs;
+- rbl is discharged by cells of the array's own kind, so its fall follows the cell current;
+- every gate between rbl and sae is cancelled by a lead of copies of the same gates, so that the
+  window between the data wordline and sae is rbl's own fall to the detector.
+
+rbl then falls in C_rbl x dV_det / (n x I_cell), and the far cell builds dV_det x C_rbl / (n x C_bl)
+in that time. The window is set by the ratio of rbl's load to its cell count, not by either alone.
+
+The control block (ip/control.sp) is built that way:
+
+==============================  ==================================================================
+Part                            Circuit
+==============================  ==================================================================
+replica wordline path           from toggled: a copy of the wordline enable gate (nand3 with a read
+                                enable and firedb) and its driver, one row_enable stage, and the row
+                                gate with a quarter of its driver and a quarter of a data wordline's
+                                load (ctl_rwl_gate); every node carries its row-path node's load
+data wordline path              from go, unchanged: wordline enable, row_enable, row gate
+lead                            toggled to go: go's nand2, then copies of the detector, the sense
+                                enable gate and its driver, each switching the same way as its
+                                original
+replica cells                   two on rwla (rows 0 and 1), two on rwlb (rows 2 and 3); rwlb rises
+                                in fast mode only
+rbl load                        the replica column, the timing column's sense node, a 1.5 um
+                                precharge pull-up, and two and a half bitlines more (the drains of
+                                40 access devices and their wire)
+detector                        a balanced inverter (1.0/2.8 um), so that it trips near half the
+                                supply at every corner
+==============================  ==================================================================
+
+The lv pin only stops rwlb, so low-voltage mode discharges rbl at half the rate and doubles the
+replica's share of the window. The two long-channel stretch stages that followed the detector in
+low-voltage mode were removed.
+
+Failure
+-------
+
+In the landed macro (commit 388ff87) the replica wordlines started from go, ahead of the data
+wordline, and rose through a pfet 0.4 um long, so the window was a race between that pfet's ramp and
+the decoder's nfet stacks. read_fast (``signoff sim signoff/obeline_bank.toml read_fast --corner C
+--at vdd=V --at temp=T``, schematic periphery, extracted array) gave these differentials at sae in
+percent of the supply, with the wordline-to-sae time in ps:
+
+=======  ==============  ==============  ==============  ==============
+Process  -40 C, 1.62 V   -40 C, 1.98 V   125 C, 1.62 V   125 C, 1.98 V
+=======  ==============  ==============  ==============  ==============
+tt       64.5 (208)      24.7 (64)       32.8 (133)      21.7 (64)
+ss       60.1 (245)      21.7 (69)       27.0 (142)      20.5 (75)
+ff       69.2 (180)      27.3 (54)       34.6 (111)      15.0 (33)
+sf       85.9 (238)      43.6 (85)       38.9 (125)      27.2 (62)
+fs       45.4 (186)      22.3 (69)       23.7 (128)      17.3 (66)
+=======  ==============  ==============  ==============  ==============
+
+Under mismatch at ff the far column bench gave 11.5 to 22.9% over 25 samples, a sigma of 3.41 and a
+mean - 3 sigma of 7.65%.
+
+Cause
+-----
+
+The window followed the pfet's channel length and the supply, not the cell. rbl fell within tens of
+ps of the replica wordline, so the replica's own share of the window was small against the gate
+delays around it.
+
+Attempts
+--------
+
+Each row is a sweep of the far column slice (benches/far_cell_column.sp) at the 20 points of the
+table above, through a scratch copy of the slice that saves the control block's inner nodes, run
+with ``signoff sim`` on a scratch configuration of the locked corners (schematic periphery, extracted
+cells). The slice reads a few points lower than the macro. The range is the smallest and largest
+nominal differential of the 20 points.
+
+===  ========================================================================  =============
+No.  Replica                                                                   Range (%)
+===  ========================================================================  =============
+1    copies of the row path from a go_early, lead of the detector, sense        29.4 to 62.3
+     enable gate and driver copies less one inverter; quarter row gate; 4 cells
+2    as 1 with 8 cells (4 on each replica wordline)                             25.1 to 58.5
+3    as 1 with the full row gate and a data wordline's load; 4, 6 and 8 cells   31.0 to 58.1,
+                                                                                27.7 to 58.8,
+                                                                                24.0 to 52.9
+4    as 1 with half the row gate and half the load, 8 cells                     25.3 to 54.7
+5    as 3 with 8 cells and a detector of 1.0/2.5 or 0.75/2.5 um                 24.3 to 52.4,
+                                                                                23.3 to 56.1
+6    as 4 with 12 cells                                                         23.0 to 54.6
+7    replica path from toggled, so that the lead gains go's nand2; 8 cells      0.5 to 10.2
+8    as 7 with 4 cells and rbl loaded with 2, 3 and 4 more bitlines              18.2 to 45.7,
+                                                                                28.6 to 55.9,
+                                                                                33.1 to 68.3
+9    as 8 with the balanced detector and half the row gate; 0, 1 and 2 more      3.5 to 15.0,
+     bitlines                                                                   8.8 to 24.5,
+                                                                                14.8 to 38.7
+10   as 9 with the quarter row gate; 2 and 3 more bitlines                      13.4 to 35.8,
+                                                                                20.2 to 44.9
+11   as 10 with 2.5 more bitlines (the design)                                  16.2 to 41.9
+===  ========================================================================  =============
+
+Attempts 1 to 6 left the detector's own delay on rbl's fall in the window, about 40 to 90 ps of it,
+and rbl already fell within the replica wordline's rise, so more cells changed little. The
+whole macro at attempt 4 (commit 13eeaaa) gave 25.3 to 54.7% in make range, with the largest
+differentials at -40 C. Attempt 7 showed that go's nand2 covers the detector's extra delay: with the
+gates cancelled, the window shrank to the mismatch of the two paths. The rbl load then sets the
+window (attempts 8 to 11). With the balanced detector the same load gave a shorter window
+(attempts 8 and 9 at two bitlines). The design takes two and a half bitlines with the quarter row
+gate.
+
+Result
+------
+
+On the whole macro (``make range``, doc/notes/range.rst) the design gives 20.2 to 46.5% over the 20
+points, against 15.0 to 85.9% before, with 49 to 161 ps from wordline to sae. Every point read
+correctly. The largest differentials are at sf, -40 C: 46.5% at 1.62 V, over the plan's 45%, and
+43.6% at 1.98 V. The project rows read_window_fast (at most 45%) and read_dv_fast_range (at
+least 10%) hold those ends in the sign-off.
+
+The far column bench under mismatch at ff (``signoff sim signoff/obeline_bank.toml far_cell_fast
+--corner ff``, 25 samples, commit fb81466) gave 14.6 to 33.7%, a sigma of 4.05 and a mean - 3 sigma
+of 11.26%, over the specification's 10% floor and under the 12% that the plan aims at. A detector of
+twice the width with 5 fF less wire on rbl, run the same way, gave 10.2 to 25.3% and a sigma of
+3.75: the sigma hardly fell, so the detector's own mismatch does not set it, and the design keeps the
+smaller detector. The supply current of pattern_fast
+at tt is 293.1 uA (limit 300).
+
+Every figure of this note was taken with the benches' maximum time step of 100 ps. A copy of the
+slice's tt deck with a 10 ps step gave 28.07% against 23.65%, so the step shifts the differential
+by a few points; the sign-off's benches all use 100 ps.
