@@ -4,8 +4,11 @@ Obeline-Bank datasheet
 Obeline-Bank is a synchronous 16-word by 16-bit 6T SRAM macro on SKY130, built from the kit's
 nfet_01v8 and pfet_01v8 devices. Every access reads or writes a whole word in one clock cycle. A
 replica bitline times sense enable and the end of a read's wordline pulse (a write's pulse comes
-from a delay chain), and the lv pin halves the replica's discharge and switches a delay into its
-path, so that reads in low-voltage mode keep a large bitline differential at the slow, cold corner.
+from a delay chain). The replica wordlines rise through copies of the row path, four replica cells
+discharge a replica bitline loaded like three and a half bitlines, and a lead of copies of the gates
+from the detector to sense enable cancels their delay, so that the far cell's differential at sense
+enable follows the cell current over process, supply and temperature. The lv pin halves the replica's
+cells, so that reads in low-voltage mode keep a larger differential.
 A March C- self-test controller with a test multiplexer on the macro's inputs is supplied as
 synthesisable SystemVerilog.
 
@@ -556,7 +559,10 @@ Each margin row takes the mean minus 3 sigma over fixed-seed mismatch samples of
 its bench. The sample counts are those of the results table: 50 for the read noise margin (1.45 V,
 -40 C, every corner), the write margin (1.45 V, ss and sf), the sense amplifier's offset (1.45 V,
 every corner) and the hold margin (1.2 V, 125 C, every corner, printed but not gating), 25 for the
-far cell's differential in fast mode and 20 in low-voltage mode (column bench, ss and sf). All
+far cell's differential in fast mode and 20 in low-voltage mode (column bench, ss, sf and ff; tt
+and fs in ``make mismatch``, doc/notes/far_cell_mismatch.rst). Every sample of those column benches
+must also read its words right, and a column bench whose far cell has 0.35 um access devices
+(far_cell_weak, 25 samples at ss and ff) must read right with its differential near the floor. All
 margins are untrimmed.
 
 Real-number model
@@ -748,15 +754,15 @@ Not covered
   extracted periphery, and the macro has no total area.
 - Noise is not simulated, as ngspice's devices are silent in transient. The margins stand for it.
 - Mismatch is simulated in the cell benches, the sense amplifier's bench and the far column
-  benches, not in the whole macro. A sample of far_cell_fast or far_cell_lv draws mismatch on every
+  benches. The whole macro runs under mismatch only in ``make montecarlo`` (pattern_fast at ff and
+  sf, 6 samples each, doc/notes/start_state_under_mismatch.rst), outside the sign-off. A sample of far_cell_fast or far_cell_lv draws mismatch on every
   device of its column slice, the registers, decoder, control block, replica wordline drivers and
   replica cells included. The two sample decks of ``signoff sim signoff/obeline_bank.toml
   far_cell_fast --corner ss --samples 2`` on commit 388ff87 were read. They set MC_MM_SWITCH = 1
   with the kit's continuous models and a seed of their own, and every device of the slice, the
   extracted cells' included, is the kit's nfet_01v8 or pfet_01v8. far_cell_lv includes the same
-  slice, and its decks were not read. The replica wordline driver's pull-up, in whose channel length
-  the far cell's differential is steep (the note on the replica wordline's wire), is therefore under
-  mismatch in the far_cell_mismatch rows at ss and sf.
+  slice, and its decks were not read. The replica wordline path, the lead and the detector are
+  therefore under mismatch in the far_cell_mismatch rows at ss, sf and ff.
 - Setup and hold were found at ss (-40 C) and ff, setup also at ss and sf at 125 C and hold at fs
   (-40 C), in steps of 0.05 ns (fast mode) and 0.05 to 0.2 ns (low-voltage mode), with every input
   switching together. Setup was not run at fs, hold not at ss or sf at 125 C, and neither at tt.

@@ -4,8 +4,10 @@ Obeline-Bank is a 16-word by 16-bit synchronous 6T SRAM macro on SKY130 for the 
 descriptor buffers of a network switch. It is written as transistor-level SPICE on the kit's
 nfet_01v8 and pfet_01v8 devices. Every access reads or writes a whole word in one clock cycle. Sense
 enable and the end of a read's wordline pulse are timed by a replica bitline (a write's pulse comes
-from a delay chain), and the lv pin stretches that timing so that low-voltage reads (1.45 to 1.65 V,
-50 MHz) keep their bitline differential.
+from a delay chain). The replica wordlines rise through copies of the row path, and a lead of copies
+of the gates from the detector to sae cancels their delay, so that the window follows the replica
+cells' discharge of their loaded bitline as the far cell's discharge does. The lv pin halves the
+replica cells, so that low-voltage reads (1.45 to 1.65 V, 50 MHz) keep a larger differential.
 
 ## Block diagram
 
@@ -15,8 +17,8 @@ from a delay chain), and the lv pin stretches that timing so that low-voltage re
 clk --> [ control: clock buffer, dummy register ] -> [ 10 registers ]    [ 16 data registers ]
                           |                |   clkb, we -> [ clock_gate ] --^  (clocked on writes)
    [ control ]<-- ce_r, we_r, clkb ---------+
-   |  go, replica wordline drivers (reads only: rwla always, rwlb in fast mode), rbl detector,
-   |  lv stretch, sae, precharge, write and restore enables
+   |  go and its lead, replica wordline path (reads only: rwla always, rwlb in fast mode),
+   |  rbl load and detector, sae, precharge, write and restore enables
    +-- wlen --> [ row_decoder: wlen gates the high predecoded lines ] -- wl0..wl15 --+
    |                                                                                |
    |                                  +-----------------------------------------+   |
@@ -95,7 +97,7 @@ from Magic, capacitance only.
 | Netlist | Benches |
 |---|---|
 | extracted array, schematic periphery | the macro benches: the array with its bitcell, replica, edge and tap cells from the extracted drawing, the decoder, control and columns from their SPICE netlists |
-| extracted array cells, schematic periphery | the column benches (far_cell_fast, far_cell_lv), which instance the extracted bitcell, replica and edge cells of one column with the schematic control, decoder and column |
+| extracted array cells, schematic periphery | the column benches (far_cell_fast, far_cell_lv, far_cell_weak), which instance the extracted bitcell, replica and edge cells of one column with the schematic control, decoder and column |
 | extracted bitcell | the cell benches (rnm, hold, write_margin) |
 | schematic | sa_offset, the sense amplifier from its SPICE netlist |
 | model | the real-number model's rows: the model run in Icarus, with its parameters from the column benches and its access time compared with the macro's |
@@ -149,9 +151,20 @@ build/layout/, one GDS for each. `make test` draws it before the sign-off, and
 the drawing.
 
 `make crossings` runs each block's shortest bench at corners outside the locked set (slow and hot,
-fast and cold, fast at the low-voltage supply, and the passives against the transistors), two runs
-at a time, from tools/crossings/crossings.toml. It is not part of CI; doc/notes/crossings.rst
-records its results.
+fast and cold, fast at the low-voltage supply, and the locked ss and ff corners with the other res
+and cap setting, which no wire of this design follows), two runs at a time, from
+tools/crossings/crossings.toml, and read_fast at ss and ff with every wire capacitor scaled by 0.85
+and 1.15 (tools/crossings/wires.py). It is not part of CI; doc/notes/crossings.rst records its
+results.
+
+`make range` runs read_fast at every locked process at both ends of the supply (1.62 and 1.98 V) and
+of the temperature (-40 and 125 C), and writes doc/notes/range.rst with each point's differential,
+access time, wordline-to-sae time and errors. `make mismatch` runs the far column benches under
+mismatch at tt and fs, the corners that the sign-off leaves out, and prints each corner's mean,
+sigma and mean - 3 sigma. `make montecarlo` runs pattern_fast at ff and sf with 6 mismatch samples
+each, every device drawing its own mismatch, and prints each run's errors, differential and access
+time. None of the three is part of CI; doc/notes/range.rst, doc/notes/far_cell_mismatch.rst and
+doc/notes/start_state_under_mismatch.rst record their results.
 
 `make generate` types out the array netlist and the bench stimulus again after a change to their
 generators (tools/make_array.py, obeline/sequence.py); both are committed, and the sign-off checks
