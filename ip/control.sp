@@ -168,12 +168,12 @@ xen3 ndone_cycle ce_r phen vdd vss ctl_nand2 $ high while the latch is open
 xen4 phen phenb vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 
 * replica bitline periphery: the devices of a data bitline
-xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the precharge pull-up at about three times a bitline's for the added load, released from the first taper stage so it is off before rwla rises
+xrpc rbl preb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the precharge pull-up at three and a half times a bitline's for the added load, released from the first taper stage so it is off before rwla rises
 xrwd rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ write driver drain, held off
 
-* load of two bitlines more on rbl: the ratio of its four cells to its load sets the window
-xrbl_load rbl vss vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 ad=5.104 as=5.104 pd=53.76 ps=53.76 $ drains of 32 access devices, held off
-crbl_load rbl vss 11.6f $ wire of two bitlines
+* load of two and a half bitlines more on rbl: the ratio of its four cells to its load sets the window
+xrbl_load rbl vss vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=67.2 ps=67.2 $ drains of 40 access devices, held off
+crbl_load rbl vss 14.5f $ wire of two and a half bitlines
 
 * rbl's sense node is the timing column's, behind the shared isolation devices as in a data column
 

@@ -102,7 +102,7 @@ No.  Replica                                                                   R
                                                                                 14.8 to 38.7
 10   as 9 with the quarter row gate; 2 and 3 more bitlines                      13.4 to 35.8,
                                                                                 20.2 to 44.9
-11   as 10 with 2.5 more bitlines (the design)                                  16.2 to 41.9
+11   as 10 with 2.5 more bitlines                                               16.2 to 41.9
 ===  ========================================================================  =============
 
 Attempts 1 to 6 left the detector's own delay on rbl's fall in the window, about 40 to 90 ps of it,
@@ -113,6 +113,23 @@ gates cancelled, the window shrank to the mismatch of the two paths. The rbl loa
 window (attempts 8 to 11). With the balanced detector the same load gave a shorter window
 (attempts 8 and 9 at two bitlines). The design takes two and a half bitlines with the quarter row
 gate.
+
+The whole macro at attempt 11 (commit fb81466, make range) gave 20.2 to 46.5%, the largest at sf,
+-40 C. A copy of read_fast that saves the control block's nodes showed the replica path 43 ps slower
+than the row path there, against 5 ps at 125 C: toggled, from a minimum nand2, rose more slowly than
+go, and the replica enable's dummy load was weighted to pfet gates where wlen's is split evenly. With toggled's
+nand at twice the minimum and the dummy load split like wlen's, the same points gave 29.2% (sf,
+-40 C, 1.62 V) and 23.0% (sf, 125 C, 1.98 V) against 46.5% and 20.2%.
+
+Under mismatch at ss the far column bench then gave 13.8 to 51.8% over 25 samples, a sigma of 9.9
+and a mean - 3 sigma of 3.2%, under the 10% floor. The same bench with the control block's nodes
+saved put the spread in the lead and the replica path: over 8 samples the lead's four stages varied
+by 6 to 14 ps each (sigma) and the replica path's by 4 to 9 ps, where the data row path varied by
+7 ps.
+Twice the width in go's nand2, the lead's first two stages and the replica enable driver brought the
+ss sigma to 6.9 (14.9% mean - 3 sigma over 25 samples), but shortened the lead, so the window grew
+by about 20 ps at ss and read_fast at ss, -40 C, 1.62 V gave 62.1%. The design keeps the wider
+gates and loads rbl with two bitlines more instead of two and a half.
 
 Result
 ------
