@@ -255,6 +255,11 @@ mode) or shorter than (low-voltage mode) the hold at ss, -40 C, so the worst poi
 published figures are those of ss, -40 C. Every point lies within the first budgets of 0.3 ns setup
 (fast mode), 0.7 ns setup (low-voltage mode) and 0.2 ns hold.
 
+The replica redesign changed the control block after the registers: the dummy register's delay
+stages, the phase comparison and everything after it. It left the registers, the clock buffer, the
+clock gates and the paths from the pins to the registers as they were, and the window benches were
+not run on it.
+
 The clock reaches the input registers through the clock buffer and the clock gates, while the pins
 reach them directly or through a predecoder. The input inverter of every register has a long
 channel, which delays the pin behind the closing of the master, so that the hold stays within

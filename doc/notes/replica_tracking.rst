@@ -128,8 +128,14 @@ by 6 to 14 ps each (sigma) and the replica path's by 4 to 9 ps, where the data r
 7 ps.
 Twice the width in go's nand2, the lead's first two stages and the replica enable driver brought the
 ss sigma to 6.9 (14.9% mean - 3 sigma over 25 samples), but shortened the lead, so the window grew
-by about 20 ps at ss and read_fast at ss, -40 C, 1.62 V gave 62.1%. The design keeps the wider
-gates and loads rbl with two bitlines more instead of two and a half.
+by about 20 ps at ss and read_fast at ss, -40 C, 1.62 V gave 62.1%.
+
+With two bitlines of load in place of two and a half (and the phase latch's fix of the note on the
+first access lost), make range gave 24.0 to 45.6%, over 45% only at sf, -40 C, 1.98 V, but the far
+column bench at ss gave 15.7 to 53.2%, a sigma of 9.14 and 6.3% mean - 3 sigma, under the floor. The
+same 25 samples with a maximum time step of 20 ps in place of 100 ps gave a sigma of 8.54, so the
+spread is the circuit's and not the step's. The design keeps two and a half bitlines, which holds
+the floor under mismatch at ss, sf and ff, and leaves the 45% bound missed at the points below.
 
 Result
 ------
