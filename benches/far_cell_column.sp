@@ -62,9 +62,12 @@ xrep14 rbl vss vdd vss replica_cell
 xrep15 rbl vss vdd vss replica_cell
 xreptop rbl vdd vdd vss edge_cell
 
-* access gates of the other 15 columns on the two wordlines that rise
-xwl14load vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ 30 access gates of 0.55 um
-xwl15load vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.15 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ 30 access gates of 0.55 um
+* access gates of the other 15 columns on the two wordlines that rise, each cell's one at 0 and one
+* at the supply
+xwl14load_low vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.15 ad=2.3925 as=2.3925 pd=17.09 ps=17.09 $ the 15 access gates beside a node at 0
+xwl14load_high vdd wl14 vdd vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.15 ad=2.3925 as=2.3925 pd=17.09 ps=17.09 $ the 15 beside a node and a bitline at the supply, which stay off
+xwl15load_low vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.15 ad=2.3925 as=2.3925 pd=17.09 ps=17.09 $ the 15 access gates beside a node at 0
+xwl15load_high vdd wl15 vdd vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.15 ad=2.3925 as=2.3925 pd=17.09 ps=17.09 $ the 15 beside a node and a bitline at the supply, which stay off
 
 * enable loads of the other 15 columns
 xsaeload_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=34.2 l=0.15 ad=9.918 as=9.918 pd=69.0 ps=69.0 $ latch foot and output stacks, 2.28 um a column
