@@ -2,8 +2,8 @@ obeline_bank far column with a weak far cell, word 15 read after word 14, fast m
 .include ip/column.sp
 .include benches/far_cell_column.sp
 
-* the far cell with its access devices 0.35 um long, so that it reads with less than half the
-* current of a drawn cell and its differential at sae sits near the floor
+* the far cell with its access devices 0.35 um long, so that its differential at sae sits nearer the
+* floor (about 0.6 of a drawn cell's at ff)
 .subckt bitcell_weak bl blb wl vdd vss
 xpdq q qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdqb qb q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,7 +34,8 @@ vlv lv_source 0 0
 rlv lv_source lv 1k
 cq q vss 10f
 
-* start state: the column holds the checkerboard (1 in even rows), q holds 0
+* start state: the column holds the checkerboard (1 in even rows), q holds 0; registers and latches
+* start 0.4 V apart so that mismatch cannot turn them over during the ramp
 .ic v(xr0.q)=0.15 v(xr0.qb)=0
 .ic v(xr1.qb)=0.15 v(xr1.q)=0
 .ic v(xr2.q)=0.15 v(xr2.qb)=0
@@ -51,21 +52,21 @@ cq q vss 10f
 .ic v(xr13.qb)=0.15 v(xr13.q)=0
 .ic v(xr14.q)=0.15 v(xr14.qb)=0
 .ic v(xr15.qb)=0.15 v(xr15.q)=0
-.ic v(xcol.hold)=0.15 v(xcol.set)=0
-.ic v(xrp0.sb)=0.15 v(xrp0.s)=0
-.ic v(xrp1.sb)=0.15 v(xrp1.s)=0
-.ic v(xrp2.sb)=0.15 v(xrp2.s)=0
-.ic v(xrp3.sb)=0.15 v(xrp3.s)=0
-.ic v(xrp4.sb)=0.15 v(xrp4.s)=0
-.ic v(xrp5.sb)=0.15 v(xrp5.s)=0
-.ic v(xrp6.sb)=0.15 v(xrp6.s)=0
-.ic v(xrp7.sb)=0.15 v(xrp7.s)=0
-.ic v(xrce.sb)=0.15 v(xrce.s)=0
-.ic v(xrwe.sb)=0.15 v(xrwe.s)=0
-.ic v(xctl.xdummy.sb)=0.15 v(xctl.xdummy.s)=0
-.ic v(xctl.phb)=0.15 v(xctl.xph.m)=0
-.ic v(xcg.mb)=0.15 v(xcg.m)=0
-.ic v(xcga.mb)=0.15 v(xcga.m)=0
+.ic v(xcol.hold)=0.4 v(xcol.set)=0
+.ic v(xrp0.sb)=0.4 v(xrp0.s)=0
+.ic v(xrp1.sb)=0.4 v(xrp1.s)=0
+.ic v(xrp2.sb)=0.4 v(xrp2.s)=0
+.ic v(xrp3.sb)=0.4 v(xrp3.s)=0
+.ic v(xrp4.sb)=0.4 v(xrp4.s)=0
+.ic v(xrp5.sb)=0.4 v(xrp5.s)=0
+.ic v(xrp6.sb)=0.4 v(xrp6.s)=0
+.ic v(xrp7.sb)=0.4 v(xrp7.s)=0
+.ic v(xrce.sb)=0.4 v(xrce.s)=0
+.ic v(xrwe.sb)=0.4 v(xrwe.s)=0
+.ic v(xctl.xdummy.sb)=0.4 v(xctl.xdummy.s)=0
+.ic v(xctl.phb)=0.4 v(xctl.xph.m)=0
+.ic v(xcg.mb)=0.4 v(xcg.m)=0
+.ic v(xcga.mb)=0.4 v(xcga.m)=0
 
 .save v(clk) v(vdd) v(bl) v(blb) v(sae) v(q) v(wl14) v(wl15)
 .tran 10p 75n 0 100p uic

@@ -140,20 +140,34 @@ the floor under mismatch at ss, sf and ff, and leaves the 45% bound missed at th
 Result
 ------
 
-On the whole macro (``make range``, doc/notes/range.rst) the design gives 20.2 to 46.5% over the 20
-points, against 15.0 to 85.9% before, with 49 to 161 ps from wordline to sae. Every point read
-correctly. The largest differentials are at sf, -40 C: 46.5% at 1.62 V, over the plan's 45%, and
-43.6% at 1.98 V. The project rows read_window_fast (at most 45%) and read_dv_fast_range (at
-least 10%) hold those ends in the sign-off.
+The design is attempt 11 with the wider lead and replica enable gates and the sharper toggled
+(commit 2939b67). On the whole macro, make range (doc/notes/range.rst, schematic periphery,
+extracted array) gives 31.2 to 59.8% over the 20 points, against 15.0 to 85.9% before, with 60 to
+235 ps from wordline to sae, and every point read correctly. The spread between -40 C and 125 C at
+one process and supply is now at most 17 points (sf, 1.98 V), against up to 47 before. Six points lie over the
+plan's 45%: ss at -40 C and 1.62 V (59.8%) and at 125 C and 1.62 V (48.0%), sf at -40 C and 1.98 V
+(50.1%), tt at 1.98 V at both temperatures (45.8% and 45.1%) and fs at -40 C and 1.62 V (45.1%).
+The project row read_window_fast holds the largest of them, at the ss corner's own supply and
+temperature, to 45%, and is on the list in signoff/pending with the plan's aim.
 
-The far column bench under mismatch at ff (``signoff sim signoff/obeline_bank.toml far_cell_fast
---corner ff``, 25 samples, commit fb81466) gave 14.6 to 33.7%, a sigma of 4.05 and a mean - 3 sigma
-of 11.26%, over the specification's 10% floor and under the 12% that the plan aims at. A detector of
-twice the width with 5 fF less wire on rbl, run the same way, gave 10.2 to 25.3% and a sigma of
-3.75: the sigma hardly fell, so the detector's own mismatch does not set it, and the design keeps the
-smaller detector. The supply current of pattern_fast
-at tt is 293.1 uA (limit 300).
+With the same gates and the lead's first stage loaded to its old fan-out again (twice its dummy
+gates, and a dummy gate load on its second stage), read_fast gave 35.8% at ss, -40 C, 1.62 V and
+35.3% at sf, -40 C, 1.98 V, but the far column bench at ss under mismatch gave 10.0 to 40.7%, a
+sigma of 6.6 and a mean - 3 sigma under zero. The lead's wider, lighter gates are what keep the
+mismatch floor.
 
-Every figure of this note was taken with the benches' maximum time step of 100 ps. A copy of the
-slice's tt deck with a 10 ps step gave 28.07% against 23.65%, so the step shifts the differential
-by a few points; the sign-off's benches all use 100 ps.
+pattern_fast at tt (``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt``, commit
+2939b67) drew 296.8 uA against the 300 uA limit, against 283.2 uA before the redesign, and gave
+42.1% at sense enable (sense_window, at most 50% at tt). The far column benches under mismatch are
+in the results tables.
+
+The column slice reads lower than the macro, most at ss: 24.5% at ss, -40 C, 1.62 V against 35.8%
+in read_fast for the circuit with the heavier lead. Its lumped wordline load once held all 30 other
+access gates with their drains at 0, in strong inversion as the wordline rose; half of them stand
+beside a node and a bitline at the supply and stay off, and with that split the slice rose from
+21.4% to 24.5%. The rest of the difference was not found. The mismatch rows run on the slice, so
+they judge a smaller differential than the macro's.
+
+Every figure of this note was taken with the benches' maximum time step of 100 ps. The model bench's
+copy of the slice's tt deck with a 10 ps step gave 28.07% against 23.65%, so the step moves the
+differential by a few points; the sign-off's benches all use 100 ps.
