@@ -127,9 +127,9 @@ array, replica wordlines    25          12.927
 array, replica bitline      20          5.451
 column                      128         208.000
 row_decoder                 13          62.000
+control                     8           36.500
 obeline_bank                7           35.000
 clock_gate                  4           32.000
-control                     5           11.000
 timing_column               4           9.000
 ==========================  ==========  ========
 
@@ -141,28 +141,31 @@ capacitance is taken away. Note that ngspice gives no warning for a node name th
 so the generator refuses a capacitor whose ends no device of its cell uses. A copy of the ff run's
 deck at wire_scale 1, cut to a 2 ps transient that saves every node, listed the same 12592 node
 voltages in ngspice with and without the include, and all 743 nets of the generated capacitors among
-them, so no capacitor made a net of its own.
+them, so no capacitor made a net of its own. That listing was made on the circuit before the final
+replica and was not repeated for the runs below.
 
-The six runs were made with ``BENCHES=read_fast_wires tools/crossings/run.sh``, which runs
-``signoff sim tools/crossings/wires.toml read_fast_wires --corner ss,ff --at wire_scale=0.85,1,1.15
--j 2 --out build/crossings/read_fast_wires``, on the circuit of commit 388ff87 (schematic
-periphery, extracted array, nominal runs). They took 5 min 8 s of wall time, two at a time.
+The six runs were made with ``BENCHES=read_fast_wires CORNERS="ss ff" tools/crossings/run.sh``,
+which extracts the array, writes the capacitors and runs ``signoff sim tools/crossings/wires.toml
+read_fast_wires --corner ss,ff --at wire_scale=0.85,1,1.15 -j 2 --out build/crossings/read_fast_wires``.
+They were made at commit e489353, whose circuit is the final replica of commit fb81466 (schematic
+periphery, extracted array, nominal runs), and the table above counts that circuit's capacitors. The
+script took 4 min 34 s of wall time, two runs at a time.
 
 ======  ==========  ===========  ==========  ===========  ===========  ======
 Corner  wire_scale  t_access_ns  dv_far_pct  t_wl_sae_ns  t_clk_wl_ns  errors
 ======  ==========  ===========  ==========  ===========  ===========  ======
-ss      0.85        2.678        59.84       0.2170       1.8858       0
-ss      1           2.783        60.09       0.2452       1.9361       0
-ss      1.15        2.846        74.24       0.2970       1.9369       0
-ff      0.85        1.334        24.24       0.0490       0.9686       0
-ff      1           1.366        15.02       0.0333       1.0058       0
-ff      1.15        1.382        21.22       0.0519       1.0099       0
+ss      0.85        2.717        43.43       0.1780       1.9903       0
+ss      1           2.777        33.08       0.1611       2.0545       0
+ss      1.15        2.849        36.84       0.1898       2.1018       0
+ff      0.85        1.376        32.64       0.0667       1.0210       0
+ff      1           1.408        29.70       0.0676       1.0434       0
+ff      1.15        1.451        26.76       0.0631       1.0810       0
 ======  ==========  ===========  ==========  ===========  ===========  ======
 
-The runs at 1 give the figures of read_fast, 2.783 ns at ss as in the sign-off's access row and
-1.3656 ns and 15.025% at ff as in the run of the same commit in Read range of the fast mode. The slowest read is
-2.846 ns at ss with the wires 15% heavier, against the 4.0 ns limit. The smallest differential is
-still the 15.02% of ff with the wires as drawn, and both scalings widen it at ff. At the last read of
-the far word, the far wordline rises 37 ps earlier with the lighter wires and 4 ps later with the
-heavier ones, while sense enable moves 21 ps earlier and 23 ps later. No run failed or read a bit
-wrong, so no case was added as a row.
+The runs at 1 give the figures of read_fast at the same points in Read range of the fast mode
+(2.777 ns and 33.08% at ss, 1.408 ns and 29.70% at ff). The slowest read is 2.849 ns at ss with the
+wires 15% heavier, against the 4.0 ns limit. At ff the differential falls as the wires grow, to
+26.76% of VDD at 1.15, and at ss both scalings widen it. The smallest differential of the six runs
+is therefore 26.76%, against the floor of 10%. The far wordline rises 64 ps earlier at ss and 22 ps
+earlier at ff with the lighter wires, and 47 ps and 38 ps later with the heavier ones. No run failed
+or read a bit wrong, so no case was added as a row.
