@@ -245,8 +245,9 @@ configuration; ``tests/...`` is a pytest test.
        27.2%, but with only 75 ps and 62 ps from wordline to sae, a race between two gate paths.
      - refuted as stated, folded into R26
      - The redesign of R26.
-     - read_fast at ss and sf, 1.98 V, 125 C in make range (doc/notes/range.rst): 27.3% and 20.2%,
-       98 ps and 49 ps, no wrong bit. The crossings run read_fast at ss and ff with the wires scaled.
+     - read_fast at ss and sf, 1.98 V, 125 C in make range (doc/notes/range.rst): 41.8% and 33.1%,
+       138 ps and 78 ps from wordline to sae, no wrong bit. The crossings run read_fast at ss and ff
+       with the wires scaled.
    * - R26
      - The far cell's differential did not follow the cell: 15.0% (ff, 1.98 V, 125 C) to 85.9% (sf,
        1.62 V, -40 C) over the processes at both ends of supply and temperature, and 7.65% mean - 3
@@ -255,10 +256,10 @@ configuration; ``tests/...`` is a pytest test.
      - The replica wordlines come from copies of the row path, every gate from rbl to sae is
        cancelled by a lead of copies of the same gates, the detector is balanced, and rbl carries
        two and a half bitlines more for its four cells (doc/notes/replica_tracking.rst).
-     - make range: 20.2 to 46.5% over the 20 points. far_cell_mismatch_fast now at ss, sf and ff;
-       at ff 11.26% mean - 3 sigma over 25 samples, over the 10% floor and under the plan's 12%
-       (on the list in signoff/pending). The rows read_dv_fast, read_dv_fast_range and
-       read_window_fast (the last 46.5% against 45%, on the list).
+     - make range: 31.2 to 59.8% over the 20 points (doc/notes/range.rst), six of them over the
+       plan's 45% (on the list in signoff/pending). far_cell_mismatch_fast now at ss, sf and ff. The
+       rows read_dv_fast, read_dv_fast_range and read_window_fast (the last 59.8% against 45%, on the
+       list).
    * - R27
      - The corners' res and cap settings reach no wire of this design, so the passive crossings
        repeated the locked ss and ff corners, and the crossings note credited a passive spread that
@@ -318,7 +319,7 @@ configuration; ``tests/...`` is a pytest test.
      - The nominal floor at each corner is 12% plus three measured sigmas, and far_cell_fast runs at
        ff as well as ss and sf.
      - far_cell_mismatch_fast at ss, sf and ff in CI; tt and fs in make mismatch
-       (doc/notes/far_cell_mismatch.rst). At ff the floor is missed by 0.74 points (on the list).
+       (doc/notes/far_cell_mismatch.rst).
    * - R35
      - Adding rbl load together with replica cells leaves rbl's fall unchanged, so the replica's share
        of the window never grows; without a lead the window passes 45%.
@@ -326,7 +327,7 @@ configuration; ``tests/...`` is a pytest test.
      - The lead of copies of the gates from rbl to sae, and load added at a fixed cell count.
      - The attempts in doc/notes/replica_tracking.rst: 4, 6, 8 and 12 cells at a bitline's load
        changed the range by a few points (attempts 1, 2, 3, 6), while load at four cells moved it in
-       step (attempts 8 to 11).
+       step once the lead covered every gate (attempts 8 to 11).
    * - R39
      - At ss, -40 C, 1.98 V, sae fired with ce low 1 ns after the supply ramp, and q left its start
        value before the first read.
