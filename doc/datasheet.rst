@@ -583,10 +583,10 @@ parameter:
    * - Term
      - Equation
    * - replica, rwla to the detector's output
-     - t_rbl = T_WL_RISE / 2 + C_BL x DV_DET / (K x I_REP) + T_DET, with K = 4 in fast mode and 2 in
-       low-voltage mode
+     - t_rbl = T_WL_RISE / 2 + C_RBL x DV_DET / (K x I_REP) + T_DET, with K = 4 in fast mode and 2 in
+       low-voltage mode and C_RBL rbl's own capacitance
    * - wordline to sense enable
-     - t_wl_sae = t_rbl - T_RWL_LEAD + T_STRETCH + T_DET_SAE
+     - t_wl_sae = t_rbl - T_RWL_LEAD + T_DET_SAE
    * - far bitline differential at sense enable
      - dv = min(I_CELL x (t_wl_sae - T_WL_RISE / 2) / C_BL, VSUP)
    * - clock to q

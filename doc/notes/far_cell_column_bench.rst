@@ -5,21 +5,25 @@ Design
 ------
 
 The rows far_cell_mismatch_fast and far_cell_mismatch_lv hold the far cell's differential at sense
-enable under mismatch at ss (-40 C) and sf (125 C), as mean minus 3 sigma, to 10% of the supply in
-use. The whole macro is too long a run for 25 samples a corner, so the benches far_cell_fast and
+enable under mismatch at ss (-40 C), sf (125 C) and ff (1.98 V, 125 C), as mean minus 3 sigma, to
+10% of the supply in use, and far_cell_reads_fast and far_cell_reads_lv hold every sample to no
+wrong read. The whole macro is too long a run for 25 samples a corner, so the benches far_cell_fast and
 far_cell_lv run a slice of it from a power-up start:
 
 =====================================  =================================================================
 Part                                   Contents
 =====================================  =================================================================
-data column                            16 bitcells on bl and blb, the edge cells, the column (precharge,
-                                       write driver, sense amplifier and output latch), 10 fF on q
+data column                            16 bitcells on bl and blb (rows 0 to 14 in the slice, row 15 placed
+                                       by each deck), the edge cells, the column (precharge, write
+                                       driver, sense amplifier and output latch), 10 fF on q
 replica column                         16 replica cells, rows 0 and 1 on rwla and 2 and 3 on rwlb, the
                                        edge cells, and the timing column on rbl
 control and decoder                    control, row_decoder, the eight predecoded address
                                        registers, the ce and we registers and the write clock gate
-other 15 columns                       their access gates on wl14 and wl15, and their gate loads on sae,
-                                       preb, wenb and isolate, as single devices of the same total width
+other 15 columns                       their access gates on wl14 and wl15 (half with drain and source at
+                                       0, half at the supply, as beside a cell's low and high nodes), and
+                                       their gate loads on sae, preb, wenb and isolate, as single devices
+                                       of the same total width
 wires                                  the extracted array's capacitance on each wordline and replica
                                        wordline less that of the slice's own drawn cells, and the
                                        estimated wire loads of the columns and the top
@@ -99,3 +103,12 @@ Since the supply current was brought under its limit, the slice follows the macr
 wordlines carry no dummy gates and 4.2 fF of wire each (7.6 fF in the extraction less the two drawn
 replica cells), the timing column on rbl gives done, and the other columns' loads on sae, preb,
 wenb and isolate are those of the resized column.
+
+Later change: a weak far cell
+-----------------------------
+
+far_cell_weak (benches/far_cell_weak.sp) is far_cell_fast with the far cell replaced by a schematic
+bitcell whose access devices are 0.35 um long, so that its differential at sae sits nearer the
+floor. The row far_cell_weak_reads holds its 25 mismatch samples at ss and ff to no wrong read: the
+timing column's done and the restore path must wait for a column that resolves from a small
+differential. obeline/far_cell.py reads it as the mode weak, with the fast mode's period.
