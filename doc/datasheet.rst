@@ -115,13 +115,13 @@ holds until the next read.
      - 20 ns (50 MHz)
      - the pattern benches run at these periods at every corner; shorter periods were not run
    * - clock to q, worst
-     - 2.783 ns (ss, -40 C, 1.62 V)
-     - 5.657 ns (ss, -40 C, 1.45 V)
-     - access_fast and access_lv rows of the sign-off
+     - 2.719 ns (ss, -40 C, 1.62 V)
+     - 3.974 ns (ss, -40 C, 1.45 V)
+     - access_fast and access_lv rows of the sign-off run of commit 4f4adb1
    * - clock to q, tt, 25 C
-     - 1.798 ns (1.8 V)
-     - 3.426 ns (1.55 V)
-     - ``make plots`` on commit 8a7f168 (read_fast and read_lv at tt)
+     - 1.777 ns (1.8 V)
+     - 2.499 ns (1.55 V)
+     - read_fast and read_lv at tt in the model bench of that run
    * - setup of every input
      - 0.30 ns
      - 0.50 ns
@@ -275,17 +275,18 @@ Supply current
      - Current
      - Run
    * - 100 MHz, alternating reads and writes, tt, 1.8 V, 25 C
-     - 283.2 uA (limit 300 uA)
-     - idd row of the sign-off run of commit 8a7f168 (pattern_fast, schematic periphery,
-       extracted array)
+     - 296.8 uA (limit 300 uA)
+     - idd row of the sign-off run of .ci/run on a clean clone of commit 4f4adb1 (pattern_fast,
+       schematic periphery, extracted array)
    * - 100 MHz clock running, ce low, tt, 1.8 V, 25 C
-     - 19.0 uA
-     - idle_ua of the power_up bench at tt in the sign-off run of commit 8a7f168 (schematic
-       periphery, extracted array)
+     - 21.6 uA
+     - idle_ua of the power_up bench at tt in the same run (schematic periphery, extracted array)
 
-The active current meets the specification's 0.3 mA at tt with 17 uA to spare. The same pattern in
-that run drew 244 uA at ss, 258 uA at sf, 252 uA at fs and 394 uA at ff; the specification judges
-the typical corner only. Every bitline still swings most of the supply on a read before the
+The active current meets the specification's 0.3 mA at tt with 3.2 uA to spare. The replica
+redesign raised it by 13.6 uA from 283.2 uA (the sign-off run of commit 8a7f168); its split by block
+was not measured again. The same pattern in the run of commit 4f4adb1 drew
+257 uA at ss, 270 uA at sf, 263 uA at fs and 410 uA at ff; the specification judges the typical
+corner only. Every bitline still swings most of the supply on a read before the
 wordline falls. The split of the current and the changes that brought it under the limit are
 recorded in the note on the supply current.
 
@@ -596,7 +597,8 @@ The model bench of the sign-off takes every parameter, at each corner, from runs
 slice (the last data column with the replica column, control, decoder and registers) in both modes,
 runs the model in Icarus, and runs read_fast and read_lv of the whole macro at the same corner. The
 row model_access holds the worse mode's error to 15%. At tt (the model bench's run at tt in the
-sign-off run of commit 8a7f168):
+sign-off run of .ci/run on a clean clone of commit 4f4adb1, whose circuit is that of the results
+table):
 
 .. list-table::
    :header-rows: 1
@@ -605,31 +607,30 @@ sign-off run of commit 8a7f168):
      - Fast mode, vdd 1.8 V
      - Low-voltage mode, vlv 1.55 V
    * - clock to wordline (T_CLK_WL)
-     - 1.305 ns
-     - 1.719 ns
-   * - cell read current (I_CELL), bitline capacitance (C_BL)
-     - 187 uA, 23.1 fF
-     - 128 uA, 26.4 fF
-   * - lv stretch (T_STRETCH)
-     - none
-     - 0.773 ns
+     - 1.275 ns
+     - 1.713 ns
+   * - replica wordline ahead of the data wordline (T_RWL_LEAD)
+     - 0.207 ns
+     - 0.288 ns
+   * - cell read current (I_CELL), bitline and rbl capacitance (C_BL, C_RBL)
+     - 187 uA, 22.7 fF, 81.1 fF
+     - 128 uA, 25.3 fF, 67.0 fF
    * - sense enable to q into 10 fF (T_SAE_Q)
-     - 0.368 ns
-     - 0.475 ns
+     - 0.359 ns
+     - 0.472 ns
    * - access, model
-     - 1.785 ns
-     - 3.264 ns
+     - 1.799 ns
+     - 2.527 ns
    * - access, transistors (schematic periphery, extracted array)
-     - 1.798 ns
-     - 3.426 ns
+     - 1.777 ns
+     - 2.499 ns
    * - far bitline differential at sense enable, model
-     - 16.2% of the supply
-     - 100%
+     - 45.2% of the supply
+     - 82.2%
 
-The model's fast-mode differential reads lower than the slice's own (34.2% at tt). The equation
-gives the replica wordline the data wordline's rise, while its driver, scaled to its light load with
-a long pull-up, raises it more slowly, so the replica fires later than the model has it; the access
-time moves by about 15 ps.
+C_RBL is an effective value, the replica cells' current over rbl's steepest fall while the replica
+wordline is still rising, and reads above rbl's drawn and added load (the note on the real-number
+model).
 
 Self-test controller
 --------------------
@@ -738,7 +739,9 @@ Figures
 The figures below are drawn by ``make plots`` on commit 8a7f168 (tools/datasheet_plots.py) from
 runs of the sign-off's own benches: read_fast and read_lv at tt over supply and temperature, and rnm
 and hold at every corner without mismatch. All are schematic periphery with the extracted array or
-cell.
+cell. The two access plots are of the circuit before the replica redesign and were not drawn again;
+the read access at tt, 25 C is now 1.777 ns in fast mode and 2.499 ns in low-voltage mode (the
+timing table). The cells did not change, so the butterflies stand.
 
 .. image:: img/access_fast.png
 

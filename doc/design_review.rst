@@ -257,9 +257,10 @@ configuration; ``tests/...`` is a pytest test.
        cancelled by a lead of copies of the same gates, the detector is balanced, and rbl carries
        two and a half bitlines more for its four cells (doc/notes/replica_tracking.rst).
      - make range: 31.2 to 59.8% over the 20 points (doc/notes/range.rst), six of them over the
-       plan's 45% (on the list in signoff/pending). far_cell_mismatch_fast now at ss, sf and ff. The
-       rows read_dv_fast, read_dv_fast_range and read_window_fast (the last 59.8% against 45%, on the
-       list).
+       plan's 45% (on the list in signoff/pending). far_cell_mismatch_fast now at ss, sf and ff:
+       21.37%, 25.93% and 22.12% mean - 3 sigma in the sign-off run of commit 4f4adb1, and 22.41% and
+       21.63% at tt and fs in make mismatch. The rows read_dv_fast, read_dv_fast_range and
+       read_window_fast (the last 59.8% against 45%, on the list).
    * - R27
      - The corners' res and cap settings reach no wire of this design, so the passive crossings
        repeated the locked ss and ff corners, and the crossings note credited a passive spread that
@@ -319,7 +320,7 @@ configuration; ``tests/...`` is a pytest test.
      - The nominal floor at each corner is 12% plus three measured sigmas, and far_cell_fast runs at
        ff as well as ss and sf.
      - far_cell_mismatch_fast at ss, sf and ff in CI; tt and fs in make mismatch
-       (doc/notes/far_cell_mismatch.rst).
+       (doc/notes/far_cell_mismatch.rst). All five corners keep more than 12%: 21.4% to 25.9%.
    * - R35
      - Adding rbl load together with replica cells leaves rbl's fall unchanged, so the replica's share
        of the window never grows; without a lead the window passes 45%.

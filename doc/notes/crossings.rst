@@ -104,7 +104,7 @@ Wires scaled
 
 read_fast_wires is read_fast with one more include, build/crossings/wires/wire_caps.sp, which
 tools/crossings/wires.py writes in every ``make crossings``, just before these runs, from the
-current ip/*.sp and the array's extraction. The extraction comes from ``signoff extract tools/crossings/wires.toml
+current ``ip/*.sp`` and the array's extraction. The extraction comes from ``signoff extract tools/crossings/wires.toml
 array``, and tools/crossings/run.sh checks after the runs that it equals the netlist that the runs
 simulated. Every wire capacitor gets a capacitor of (wire_scale - 1) times its value in parallel, on
 the same two nets under their flat names (xbank.xctl.go, xbank.xcol0.out, xbank.wl15), so that
@@ -144,28 +144,28 @@ voltages in ngspice with and without the include, and all 743 nets of the genera
 them, so no capacitor made a net of its own. That listing was made on the circuit before the final
 replica and was not repeated for the runs below.
 
-The six runs were made with ``BENCHES=read_fast_wires CORNERS="ss ff" tools/crossings/run.sh``,
-which extracts the array, writes the capacitors and runs ``signoff sim tools/crossings/wires.toml
-read_fast_wires --corner ss,ff --at wire_scale=0.85,1,1.15 -j 2 --out build/crossings/read_fast_wires``.
-They were made at commit e489353, whose circuit is the final replica of commit fb81466 (schematic
-periphery, extracted array, nominal runs), and the table above counts that circuit's capacitors. The
-script took 4 min 34 s of wall time, two runs at a time.
+The six runs were made with ``BENCHES=read_fast_wires tools/crossings/run.sh``, which extracts the
+array, writes the capacitors and runs ``signoff sim tools/crossings/wires.toml read_fast_wires
+--corner ss,ff --at wire_scale=0.85,1,1.15 -j 2 --out build/crossings/read_fast_wires``, at commit
+33e86d3 (the final replica; schematic periphery, extracted array, nominal runs). The table above
+counts that circuit's capacitors.
 
 ======  ==========  ===========  ==========  ===========  ===========  ======
 Corner  wire_scale  t_access_ns  dv_far_pct  t_wl_sae_ns  t_clk_wl_ns  errors
 ======  ==========  ===========  ==========  ===========  ===========  ======
-ss      0.85        2.717        43.43       0.1780       1.9903       0
-ss      1           2.777        33.08       0.1611       2.0545       0
-ss      1.15        2.849        36.84       0.1898       2.1018       0
-ff      0.85        1.376        32.64       0.0667       1.0210       0
-ff      1           1.408        29.70       0.0676       1.0434       0
-ff      1.15        1.451        26.76       0.0631       1.0810       0
+ss      0.85        2.642        40.86       0.1727       1.9114       0
+ss      1           2.719        59.76       0.2347       1.9398       0
+ss      1.15        2.773        47.71       0.2242       1.9839       0
+ff      0.85        1.347        41.28       0.0849       0.9875       0
+ff      1           1.382        35.47       0.0799       1.0151       0
+ff      1.15        1.411        32.21       0.0777       1.0469       0
 ======  ==========  ===========  ==========  ===========  ===========  ======
 
 The runs at 1 give the figures of read_fast at the same points in Read range of the fast mode
-(2.777 ns and 33.08% at ss, 1.408 ns and 29.70% at ff). The slowest read is 2.849 ns at ss with the
+(2.719 ns and 59.76% at ss, 1.382 ns and 35.47% at ff). The slowest read is 2.773 ns at ss with the
 wires 15% heavier, against the 4.0 ns limit. At ff the differential falls as the wires grow, to
-26.76% of VDD at 1.15, and at ss both scalings widen it. The smallest differential of the six runs
-is therefore 26.76%, against the floor of 10%. The far wordline rises 64 ps earlier at ss and 22 ps
-earlier at ff with the lighter wires, and 47 ps and 38 ps later with the heavier ones. No run failed
-or read a bit wrong, so no case was added as a row.
+32.21% of VDD at 1.15. At ss both scalings give less than the unscaled wires, 40.86% and 47.71%
+against 59.76%, so the differential at ss, -40 C, 1.62 V does not follow the wires smoothly; the
+largest point of the range is the least settled one. The smallest differential of the six runs is
+32.21%, against the floor of 10%. No run failed or read a bit wrong, so no case was added as a
+row.

@@ -83,26 +83,26 @@ nominal differential of the 20 points.
 ===  ========================================================================  =============
 No.  Replica                                                                   Range (%)
 ===  ========================================================================  =============
-1    copies of the row path from a go_early, lead of the detector, sense        29.4 to 62.3
-     enable gate and driver copies less one inverter; quarter row gate; 4 cells
-2    as 1 with 8 cells (4 on each replica wordline)                             25.1 to 58.5
-3    as 1 with the full row gate and a data wordline's load; 4, 6 and 8 cells   31.0 to 58.1,
-                                                                                27.7 to 58.8,
-                                                                                24.0 to 52.9
-4    as 1 with half the row gate and half the load, 8 cells                     25.3 to 54.7
-5    as 3 with 8 cells and a detector of 1.0/2.5 or 0.75/2.5 um                 24.3 to 52.4,
-                                                                                23.3 to 56.1
-6    as 4 with 12 cells                                                         23.0 to 54.6
-7    replica path from toggled, so that the lead gains go's nand2; 8 cells      0.5 to 10.2
-8    as 7 with 4 cells and rbl loaded with 2, 3 and 4 more bitlines              18.2 to 45.7,
-                                                                                28.6 to 55.9,
-                                                                                33.1 to 68.3
-9    as 8 with the balanced detector and half the row gate; 0, 1 and 2 more      3.5 to 15.0,
-     bitlines                                                                   8.8 to 24.5,
-                                                                                14.8 to 38.7
-10   as 9 with the quarter row gate; 2 and 3 more bitlines                      13.4 to 35.8,
-                                                                                20.2 to 44.9
-11   as 10 with 2.5 more bitlines                                               16.2 to 41.9
+1    copies of the row path from go_early; lead of detector, sense enable      29.4 to 62.3
+     gate and driver copies less one inverter; quarter row gate; 4 cells
+2    as 1 with 8 cells (4 on each replica wordline)                            25.1 to 58.5
+3    as 1 with the full row gate and a data wordline's load, 4 cells           31.0 to 58.1
+     the same with 6 and 8 cells                                               27.7 to 58.8,
+                                                                               24.0 to 52.9
+4    as 1 with half the row gate and half the load, 8 cells                    25.3 to 54.7
+5    as 3 with 8 cells and a detector of 1.0/2.5 or 0.75/2.5 um                24.3 to 52.4,
+                                                                               23.3 to 56.1
+6    as 4 with 12 cells                                                        23.0 to 54.6
+7    replica path from toggled, so that the lead gains go's nand2; 8 cells     0.5 to 10.2
+8    as 7 with 4 cells and rbl loaded with 2, 3 and 4 more bitlines            18.2 to 45.7,
+                                                                               28.6 to 55.9,
+                                                                               33.1 to 68.3
+9    as 8 with the balanced detector and half the row gate; 0, 1 and 2         3.5 to 15.0,
+     more bitlines                                                             8.8 to 24.5,
+                                                                               14.8 to 38.7
+10   as 9 with the quarter row gate; 2 and 3 more bitlines                     13.4 to 35.8,
+                                                                               20.2 to 44.9
+11   as 10 with 2.5 more bitlines                                              16.2 to 41.9
 ===  ========================================================================  =============
 
 Attempts 1 to 6 left the detector's own delay on rbl's fall in the window, about 40 to 90 ps of it,
@@ -158,8 +158,11 @@ mismatch floor.
 
 pattern_fast at tt (``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt``, commit
 2939b67) drew 296.8 uA against the 300 uA limit, against 283.2 uA before the redesign, and gave
-42.1% at sense enable (sense_window, at most 50% at tt). The far column benches under mismatch are
-in the results tables.
+42.1% at sense enable (sense_window, at most 50% at tt). Under mismatch the far column bench keeps
+21.37%, 25.93% and 22.12% as mean - 3 sigma at ss, sf and ff (the sign-off run of .ci/run on a
+clean clone of commit 4f4adb1) and 22.41% and 21.63% at tt and fs (``make mismatch``,
+doc/notes/far_cell_mismatch.rst), against 7.65% at ff before, so the plan's 12% holds at every
+locked corner.
 
 The column slice reads lower than the macro, most at ss: 24.5% at ss, -40 C, 1.62 V against 35.8%
 in read_fast for the circuit with the heavier lead. Its lumped wordline load once held all 30 other
