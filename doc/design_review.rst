@@ -83,15 +83,18 @@ configuration; ``tests/...`` is a pytest test.
        the controller added, and ngspice's memory on huge pages, the sign-off run of .ci/run on a
        clean clone of commit 8a7f168 took 25 min 56 s on 8 cores. Every read run and every
        pattern_fast run (232 to 236 s) met its budget there. pattern_lv, at 249 to 255 s a run,
-       misses its budget of 4 minutes of one core and stands in signoff/pending.
+       missed its budget of 4 minutes of one core. Since the replica redesign, in the sign-off run
+       of commit 4f4adb1 (30 min 22 s), pattern_fast took 243 to 263 s and pattern_lv 244 to 285 s;
+       both stand in signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.
      - serious
-     - lv halves the replica cells (rwlb off) and switches a delay chain into the path from the
-       detector to the wordline stop and sae.
-     - the project row sense_stretch (ratio of at least 1.6). No planted fault ignores lv; the row
-       is the only cover.
+     - lv halves the replica cells (rwlb off). Since the replica redesign (R26) the window is rbl's
+       own fall, so halving the cells about doubles it; the delay chain that lv once switched in is
+       gone.
+     - the project row sense_stretch (ratio of at least 1.6; 1.80 to 1.92 in the sign-off run of
+       commit 4f4adb1). No planted fault ignores lv; the row is the only cover.
    * - R9
      - With taps only in the edge ring, the middle rows of the array lie over 15 um from a tap.
      - serious
@@ -199,7 +202,8 @@ configuration; ``tests/...`` is a pytest test.
        supply at tt. Fast mode gave 23.5% in pattern_fast at tt, and 36.9% since the replica
        wordlines were lightened for the supply current (sign-off run of commit 8a7f168). Low-voltage mode stays near the
        full supply, because the sense_stretch row's ratio of 1.6 puts sae after the far bitline's
-       fall at 1.45 V; the attempts are in doc/notes/replica_sense_timing.rst.
+       fall at 1.45 V; the attempts are in doc/notes/replica_sense_timing.rst. R26 redesigned the
+       replica again.
      - dv_fast, dv_lv; the project rows sense_window, far_cell_mismatch_fast and
        far_cell_mismatch_lv (doc/notes/replica_sense_timing.rst, doc/notes/far_cell_column_bench.rst).
    * - R21
@@ -342,5 +346,6 @@ configuration; ``tests/...`` is a pytest test.
        their own mismatch, so pattern_fast counted wrong bits before its first read.
      - moderate
      - The start state of R39, which holds under mismatch; every check stays as it was.
-     - make montecarlo: pattern_fast at ff and sf, 6 samples each
+     - make montecarlo: pattern_fast at ff and sf, 6 samples each, read every bit right from the
+       start on the final replica (commit 33e86d3), with no q move in a write and no overrun
        (doc/notes/start_state_under_mismatch.rst).

@@ -111,31 +111,33 @@ On the final replica
 --------------------
 
 ``make montecarlo`` was run whole, pattern_fast at ff and sf with six samples each, at commit
-e489353, whose circuit is that of commit fb81466 (schematic periphery, extracted array). The target
-ran ``signoff sim signoff/obeline_bank.toml pattern_fast --corner ff,sf --samples 6 -j 2 --out
-build/montecarlo`` and printed the table below. It took 27 min 34 s of wall time, two runs at a time.
+33e86d3, whose circuit is the final replica of commit 2939b67 (schematic periphery, extracted
+array). The target ran ``signoff sim signoff/obeline_bank.toml pattern_fast --corner ff,sf
+--samples 6 -j 2 --out build/montecarlo`` and printed the table below. It took about 26 minutes of
+wall time, two runs at a time.
 
 =============  ======  ==========  ===========
 Run            errors  dv_far_pct  t_access_ns
 =============  ======  ==========  ===========
-ff             0       23.0086     1.4308
-ff sample 1    0       17.5041     1.4529
-ff sample 2    0       17.3931     1.4316
-ff sample 3    0       19.9351     1.4455
-ff sample 4    0       14.9230     1.4219
-ff sample 5    0       14.4174     1.4259
-ff sample 6    0       16.3865     1.4269
-sf             0       40.4253     2.2408
-sf sample 1    0       26.0463     2.2068
-sf sample 2    0       14.9365     2.2042
-sf sample 3    0       23.9812     2.2698
-sf sample 4    0       26.5070     2.1723
-sf sample 5    0       24.0643     2.1940
-sf sample 6    0       17.3963     2.2459
+ff             0       28.9832     1.3943
+ff sample 1    0       41.1894     1.4133
+ff sample 2    0       34.0064     1.3879
+ff sample 3    0       26.2362     1.4191
+ff sample 4    0       31.0496     1.4086
+ff sample 5    0       24.4474     1.3945
+ff sample 6    0       36.9487     1.4026
+sf             0       39.7861     2.1468
+sf sample 1    0       38.9378     2.1911
+sf sample 2    0       50.2058     2.1778
+sf sample 3    0       32.5502     2.1951
+sf sample 4    0       41.9414     2.1968
+sf sample 5    0       35.4706     2.1682
+sf sample 6    0       39.5573     2.1731
 =============  ======  ==========  ===========
 
 No run read a bit wrong, and write_q_moves and sae_overruns were 0 in all 14 runs. The smallest
-differential under mismatch is 14.42% of VDD (ff sample 5) and the slowest access 2.270 ns (sf
-sample 3). ``signoff sim`` itself ended with a failure, because it also judges the supply current
-row on the nominal run at ff (401.3 uA against 300 uA). The sign-off judges idd at tt only, and the
-target does not use that exit code.
+differential under mismatch is 24.45% of VDD (ff sample 5) and the slowest access 2.197 ns (sf
+sample 4). ``signoff sim`` itself ends with a failure, because it also judges the supply current
+row on the nominal run at ff (about 410 uA against 300 uA). The sign-off judges idd at tt only, and
+the target does not use that exit code. An earlier run of the target on the replica of commit
+fb81466 also read every bit right.
