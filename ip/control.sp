@@ -74,7 +74,7 @@ xdm4 td3 tql vdd vss ctl_inv wn=0.42 wp=0.84 $ delay stage, minimum
 xph tql phen phenb ph phb vdd vss ctl_latch
 xx1 tqd phb xa vdd vss ctl_nand2 $ minimum nand
 xx2 tqdn ph xb vdd vss ctl_nand2 $ minimum nand
-xx3 xa xb toggled vdd vss ctl_nand2 wn=1.68 wp=1.68 $ gives toggled, which starts the replica, an edge as sharp as go's
+xx3 xa xb toggled vdd vss ctl_nand2 wn=1.68 wp=1.68 $ twice the minimum: toggled starts the replica and drives two wide gates
 xgo1 toggled ce_r ngo_early vdd vss ctl_nand2 wn=1.68 wp=1.68 $ first stage of the lead, twice the minimum so that its delay varies less under mismatch
 
 * lead: the replica wordlines start from toggled and the data wordline from go, which follows toggled
@@ -85,7 +85,7 @@ xld1 ngo_early ld1 vdd vss ctl_inv wn=0.84 wp=2.36 $ the detector's 1:2.8 ratio,
 xld1n vss ld1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy gate, with the next stage a fan-out of about 2.3
 xld1p vdd ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ dummy gate, with the next stage a fan-out of about 2.3
 xld2 ld1 vdd ld2 vdd vss ctl_nand2 wn=1.08 wp=1.2 $ the sense enable gate's 2:2.2 ratio at half its width, falling like saen
-xld3 ld2 go vdd vss ctl_inv wn=1.4 wp=2.8 $ the sense enable driver's 1:2, rising like sae, into go's seven gates and wire, about 20 fF
+xld3 ld2 go vdd vss ctl_inv wn=1.4 wp=2.8 $ the sense enable driver's 1:2, rising like sae, into go's six gates and wire, about 20 fF
 xgo3 go ngo vdd vss ctl_inv wn=0.64 wp=1.28 $ complement for the latch resets
 
 * replica detector and the fired latch
@@ -111,7 +111,7 @@ xwx7 ext extn vdd vss ctl_inv wn=0.42 wp=0.84 $ complement for the wordline gate
 * wordline enable, stopped from the fired latch on a read and by the extension on a write
 xwe1 we_r nwe vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
 xce1 ce_r nce vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum
-xrd0 we_r nce rden vdd vss ctl_nor2 $ a read with ce set, settled before toggled rises
+xrd0 we_r nce rden vdd vss ctl_nor2 $ high for a read with ce set
 xwl1 fired nwe rdstop vdd vss ctl_nand2 $ low once a read has fired
 xwl2 go rdstop extn wlenb vdd vss ctl_nand3 wn=1.26 wp=2.5 $ strong pull-up, its rise ends the wordline
 xwl3 wlenb wlen vdd vss ctl_inv wn=0.64 wp=1.28 $ four nand2 inputs of the row decoder and the wire
