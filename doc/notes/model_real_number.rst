@@ -196,3 +196,10 @@ would set.
 DV_DET is 70% to 81% of the supply. rbl meets the rising det well below the balanced detector's
 static trip, because det lags a fast rbl, so DV_DET holds part of the detector's delay and T_DET
 (24 ps to 69 ps) the rest.
+
+The replica was changed again after these runs (the note on the replica that follows the far cell):
+toggled's nand and the replica enable driver were widened, the lead's first stages too, the phase
+latch takes the dummy phase two gates later, and the far column slice gives its wordline load the
+access devices' own potentials and starts its registers 0.4 V apart. The model's equations did not
+change. The model bench's figures at tt on that circuit are in the datasheet (sign-off run of
+commit 4f4adb1); model_access was 1.23% to 4.29% over the five corners in that run.
