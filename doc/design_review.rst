@@ -83,9 +83,10 @@ configuration; ``tests/...`` is a pytest test.
        the controller added, and ngspice's memory on huge pages, the sign-off run of .ci/run on a
        clean clone of commit 8a7f168 took 25 min 56 s on 8 cores. Every read run and every
        pattern_fast run (232 to 236 s) met its budget there. pattern_lv, at 249 to 255 s a run,
-       missed its budget of 4 minutes of one core. Since the replica redesign, in the sign-off run
-       of commit 4f4adb1 (30 min 22 s), pattern_fast took 243 to 263 s and pattern_lv 244 to 285 s;
-       both stand in signoff/pending.
+       missed its budget of 4 minutes of one core. Since the replica redesign pattern_fast took 243
+       to 263 s in the sign-off run of commit 19e3768 and 224 to 238 s in that of commit 19e3768
+       (31 min 25 s in all), and pattern_lv 244 to 285 s and 249 to 286 s; pattern_lv stands in
+       signoff/pending.
    * - R8
      - With lv ignored every row still passed, and the fixed delays dominated the replica, so halving
        k moved sae by about 0.1 ns.
@@ -94,7 +95,7 @@ configuration; ``tests/...`` is a pytest test.
        own fall, so halving the cells about doubles it; the delay chain that lv once switched in is
        gone.
      - the project row sense_stretch (ratio of at least 1.6; 1.80 to 1.92 in the sign-off run of
-       commit 4f4adb1). No planted fault ignores lv; the row is the only cover.
+       commit 19e3768). No planted fault ignores lv; the row is the only cover.
    * - R9
      - With taps only in the edge ring, the middle rows of the array lie over 15 um from a tap.
      - serious
@@ -262,7 +263,7 @@ configuration; ``tests/...`` is a pytest test.
        two and a half bitlines more for its four cells (doc/notes/replica_tracking.rst).
      - make range: 31.2 to 59.8% over the 20 points (doc/notes/range.rst), six of them over the
        plan's 45% (on the list in signoff/pending). far_cell_mismatch_fast now at ss, sf and ff:
-       21.37%, 25.93% and 22.12% mean - 3 sigma in the sign-off run of commit 4f4adb1, and 22.41% and
+       21.37%, 25.93% and 22.12% mean - 3 sigma in the sign-off run of commit 19e3768, and 22.41% and
        21.63% at tt and fs in make mismatch. The rows read_dv_fast, read_dv_fast_range and
        read_window_fast (the last 59.8% against 45%, on the list).
    * - R27

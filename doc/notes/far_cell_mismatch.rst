@@ -28,7 +28,7 @@ far_cell_lv    fs      20       67.85  95.82  78.74  8.14   54.33            0
 
 Every sample read every word right. Fast mode keeps more than the plan's 12% as mean minus 3 sigma
 at both corners, as the sign-off's rows do at ss, sf and ff (21.37%, 25.93% and 22.12% in the
-sign-off run of .ci/run on a clean clone of commit 4f4adb1). Low-voltage mode, with half the replica
+sign-off run of .ci/run on a clean clone of commit 19e3768). Low-voltage mode, with half the replica
 cells, spreads by 5 to 8 points, where the slice before the replica redesign stayed within half a
 point of the whole supply.
 

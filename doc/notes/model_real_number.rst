@@ -202,4 +202,4 @@ toggled's nand and the replica enable driver were widened, the lead's first stag
 latch takes the dummy phase two gates later, and the far column slice gives its wordline load the
 access devices' own potentials and starts its registers 0.4 V apart. The model's equations did not
 change. The model bench's figures at tt on that circuit are in the datasheet (sign-off run of
-commit 4f4adb1); model_access was 1.23% to 4.29% over the five corners in that run.
+commit 19e3768); model_access was 1.23% to 4.29% over the five corners in that run.

@@ -160,7 +160,7 @@ pattern_fast at tt (``signoff sim signoff/obeline_bank.toml pattern_fast --corne
 2939b67) drew 296.8 uA against the 300 uA limit, against 283.2 uA before the redesign, and gave
 42.1% at sense enable (sense_window, at most 50% at tt). Under mismatch the far column bench keeps
 21.37%, 25.93% and 22.12% as mean - 3 sigma at ss, sf and ff (the sign-off run of .ci/run on a
-clean clone of commit 4f4adb1) and 22.41% and 21.63% at tt and fs (``make mismatch``,
+clean clone of commit 19e3768) and 22.41% and 21.63% at tt and fs (``make mismatch``,
 doc/notes/far_cell_mismatch.rst), against 7.65% at ff before, so the plan's 12% holds at every
 locked corner.
 
