@@ -199,7 +199,7 @@ three cores), which gates nothing; doc/bridge_study.rst records its results.
 | ip/ | one block a file, hand-written SPICE; ip/array.sp is generated |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the window benches; benches/stimulus/ is generated; benches/bist/ holds the controller's testbench |
 | obeline/ | measurements run after the decks (butterflies, write margin, pattern checker, setup and hold window), the stimulus writer, the model's bench, the controller's bench and flow figures, and the bridge classifier |
-| tools/ | the array generator, the core's drawing and picture scripts, the datasheet's plots, the results table writer, and the configurations of the crossings and the window runs |
+| tools/ | the array generator, the core's drawing and picture scripts, the datasheet's plots, the results table writer, the configurations of the crossings and the window runs, the crossings' wire scaling, and the tables of make range and make mismatch |
 | tests/ | pytest tests of the measurements; tests/cases holds their inputs |
 | signoff/ | sign-off configurations (the macro's and the drawn core's), the locked limits and the list of open items |
 | model/ | the real-number SystemVerilog model of the macro |
