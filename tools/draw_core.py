@@ -6,12 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-}
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+from layout_parts import LAYERS, box, cut, label
 
 # cell pitch in nm; rows are mirrored, so every shape that crosses y = 0 or y = HEIGHT is shared
 WIDTH = 5620
@@ -28,19 +23,6 @@ TAP_REACH = 15.0
 MARGIN = 4850
 # x of the met1 feed that joins each replica wordline's two rows in the margin
 REPLICA_FEED = -MARGIN + 250
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
-
-
-def cut(cell, layer, x, y):
-    half = {"licon": 85, "mcon": 85, "via": 75, "via2": 100}[layer]
-    box(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.Text(text, x, y))
 
 
 def turned(x0, y0, x1, y1):
