@@ -44,9 +44,10 @@ build/stimulus/.done: obeline/stimulus.py obeline/sequence.py
 	$(PYTHON) -m obeline.stimulus build/stimulus
 	touch $@
 
-# the drawn core, which the analog configuration signs off
+# the drawn core and column periphery, which the analog configuration signs off
 layout:
 	$(PYTHON) tools/draw_core.py build/layout
+	$(PYTHON) tools/draw_column.py build/layout
 
 # the main job: the checkerboard pattern at one corner, printing its figures
 pattern: build layout
@@ -114,6 +115,8 @@ plots: build layout
 	$(PYTHON) tools/datasheet_plots.py $(PLOTS) doc/img
 	$(PYTHON) tools/plot_layout.py build/layout/bitcell.gds bitcell doc/img/bitcell.png 900
 	$(PYTHON) tools/plot_layout.py build/layout/array.gds array doc/img/array.png 1400
+	$(PYTHON) tools/plot_layout.py build/layout/column.gds column doc/img/column.png 500
+	$(PYTHON) tools/plot_layout.py build/layout/bank_core.gds bank_core doc/img/bank_core.png 1400
 
 # setup and hold of the pins at ss and ff in both modes, setup at ss and sf at 125 C and hold at fs:
 # every pin changes shift ns ahead of the next edge, at shifts near zero (setup) and near the period

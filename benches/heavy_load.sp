@@ -1,5 +1,4 @@
 obeline_bank alternating reads of words 15 and 14, fast mode at vdd, 100 fF on every q
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/heavy_load.sp
 .param vsup={vdd}

@@ -1,5 +1,4 @@
 obeline_bank lv changed while ce is low for a whole cycle, reads in both modes before and after, 50 MHz
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/mode_switch.sp
 * a supply that both modes accept (fast mode from 1.62 V, low-voltage mode up to 1.65 V)

@@ -1,5 +1,4 @@
 obeline_bank checkerboard pattern, fast mode at vdd, 100 MHz
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/pattern_fast.sp
 .param vsup={vdd}

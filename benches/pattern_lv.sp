@@ -1,5 +1,4 @@
 obeline_bank checkerboard pattern, low-voltage mode at vlv, 50 MHz
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/pattern_lv.sp
 .param vsup={vlv}

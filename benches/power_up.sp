@@ -1,5 +1,4 @@
 obeline_bank power-up with no start state, clock running, then four words written and read
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/power_up.sp
 .param vsup={vdd}

@@ -1,5 +1,4 @@
 obeline_bank alternating reads of words 15 and 14, fast mode at vdd
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/read_fast.sp
 .param vsup={vdd}

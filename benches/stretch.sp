@@ -1,5 +1,4 @@
 obeline_bank wordline to sense enable in both modes at the same supply
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/stretch.sp
 .param vsup={vdd}

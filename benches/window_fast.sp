@@ -1,5 +1,4 @@
 obeline_bank setup and hold window, fast mode at vdd: every pin changes {shift} ns ahead of the next edge
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/window_fast.sp
 .param vsup={vdd}

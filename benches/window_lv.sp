@@ -1,5 +1,4 @@
 obeline_bank setup and hold window, low-voltage mode at vlv: every pin changes {shift} ns ahead of the next edge
-.include ip/column.sp
 .include ip/obeline_bank.sp
 .include benches/stimulus/window_lv.sp
 .param vsup={vlv}

@@ -43,32 +43,13 @@ xctl clk ce_r we_r lv rbl done clkb wlen rwla rwlb preb wenb sae vdd vss control
 xdec pr0 pr1 pr2 pr3 pr4 pr5 pr6 pr7 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rbl rwla rwlb vdd vss array
 
-* isolation, columns and the timing column, whose done ends each read
+* isolation, and the column strip: 16 columns and the timing column, whose done ends each read
 xiso sae we_r ce_r isolate vdd vss isolation_driver
-xtim rbl isolate sae done vdd vss timing_column
-xcol0 bl0 blb0 dr0 preb wenb isolate sae q0 vdd vss column
-xcol1 bl1 blb1 dr1 preb wenb isolate sae q1 vdd vss column
-xcol2 bl2 blb2 dr2 preb wenb isolate sae q2 vdd vss column
-xcol3 bl3 blb3 dr3 preb wenb isolate sae q3 vdd vss column
-xcol4 bl4 blb4 dr4 preb wenb isolate sae q4 vdd vss column
-xcol5 bl5 blb5 dr5 preb wenb isolate sae q5 vdd vss column
-xcol6 bl6 blb6 dr6 preb wenb isolate sae q6 vdd vss column
-xcol7 bl7 blb7 dr7 preb wenb isolate sae q7 vdd vss column
-xcol8 bl8 blb8 dr8 preb wenb isolate sae q8 vdd vss column
-xcol9 bl9 blb9 dr9 preb wenb isolate sae q9 vdd vss column
-xcol10 bl10 blb10 dr10 preb wenb isolate sae q10 vdd vss column
-xcol11 bl11 blb11 dr11 preb wenb isolate sae q11 vdd vss column
-xcol12 bl12 blb12 dr12 preb wenb isolate sae q12 vdd vss column
-xcol13 bl13 blb13 dr13 preb wenb isolate sae q13 vdd vss column
-xcol14 bl14 blb14 dr14 preb wenb isolate sae q14 vdd vss column
-xcol15 bl15 blb15 dr15 preb wenb isolate sae q15 vdd vss column
+xstrip bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rbl dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 preb wenb isolate sae done vdd vss column_strip
 
-* top-level wires: clock to the ce register and the two clock gates, enables across 16 columns
+* top-level wires: clock to the ce register and the two clock gates, and the decoder's and timing
+* column's feeds; the enables across the columns are the strip's own drawn rails
 cclkb clkb vss 6f
-csae sae vss 6f
-cisolate isolate vss 6f
-cpreb preb vss 6f
-cwenb wenb vss 6f
 cwlen wlen vss 3f
 cdone done vss 2f
 .ends obeline_bank

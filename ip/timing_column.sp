@@ -8,10 +8,4 @@
 xsense rbl vdd isolate sae out outb vdd vss sense_latch
 xlatch out outb tq set hold vdd vss dout_latch
 xdone out outb set hold done vdd vss done_gate
-
-* wire loads, as in a data column
-cout out vss 2f
-coutb outb vss 2f
-ctq tq vss 2f
-cdone done vss 3f
 .ends timing_column

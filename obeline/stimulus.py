@@ -19,11 +19,11 @@ SOURCE_OHMS = "1k"
 CELL_BIAS = "0.15"
 LATCH_BIAS = "0.4"
 
-# storage element node pairs, the first high for a stored 1; the array is simulated from its
-# extraction, whose nets are flat (xr0c0/q becomes xr0c0_q)
+# storage element node pairs, the first high for a stored 1; the array and the column strip are
+# simulated from their extractions, whose nets are flat (xr0c0/q becomes xr0c0_q)
 CELL_NODES = ("xbank.xarr.xr{row}c{column}_q", "xbank.xarr.xr{row}c{column}_qb")
-OUTPUT_LATCHES = [f"xbank.xcol{column}" for column in range(BITS)]
-TIMING_LATCH = "xbank.xtim"
+OUTPUT_LATCHES = [f"xbank.xstrip.xcol{column}_" for column in range(BITS)]
+TIMING_LATCH = "xbank.xstrip.xtim_"
 REGISTERS = ([f"xbank.xrp{line}" for line in range(8)] + ["xbank.xrce", "xbank.xrwe"]
              + [f"xbank.xrd{bit}" for bit in range(BITS)] + ["xbank.xctl.xdummy"])
 PHASE_LATCH = ("xbank.xctl.xph.m", "xbank.xctl.phb")
@@ -112,8 +112,8 @@ def start_state(bench):
     # through its inputs, which left mismatch to decide the latch. The timing column's latch
     # holds a read of 0, as after every read.
     for latch, bit in zip(OUTPUT_LATCHES + [TIMING_LATCH], stored_bits(bench.start_q) + [0]):
-        lines.append(biased((f"{latch}.set", f"{latch}.hold"), bit))
-        lines.append(f".ic v({latch}.out)={LATCH_BIAS} v({latch}.outb)={LATCH_BIAS}")
+        lines.append(biased((f"{latch}set", f"{latch}hold"), bit))
+        lines.append(f".ic v({latch}out)={LATCH_BIAS} v({latch}outb)={LATCH_BIAS}")
 
     # register slaves cleared, the phase latch low, the clock gates' latches at their enables
     lines += [biased((f"{register}.s", f"{register}.sb"), 0) for register in REGISTERS]

@@ -9,8 +9,8 @@ results_table = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(results_table)
 
 CASES = Path("tests/cases/results")
-MACRO = "extracted array, schematic periphery"
-COLUMN = "extracted array cells, schematic periphery"
+MACRO = "extracted array and column strip, schematic periphery"
+COLUMN = "extracted array cells and column cells, schematic periphery"
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +28,7 @@ def config():
     ("rnm", "extracted bitcell"),
     ("hold", "extracted bitcell"),
     ("write_margin", "extracted bitcell"),
-    ("sa_offset", "schematic"),
+    ("sa_offset", "extracted precharge and sense latch, schematic periphery"),
     ("model", "model"),
     ("bist_bench", "RTL"),
     ("bist_flow", "routed layout"),
@@ -91,7 +91,7 @@ def test_tables_carry_the_marks(tmp_path):
             rows[cells[0]] = cells
     assert rows["access_fast"][6] == MACRO and rows["access_fast"][3] == "2.5"
     assert rows["rnm"][6] == "extracted bitcell"
-    assert rows["sa_offset"][6] == "schematic"
+    assert rows["sa_offset"][6] == "extracted precharge and sense latch, schematic periphery"
     assert rows["far_cell_mismatch_fast"][6] == COLUMN
     assert rows["model_access"][6] == "model"
     assert rows["logic_bench"][6] == "RTL"

@@ -59,13 +59,14 @@ def test_output_latches_start_with_out_and_outb_high():
     bench = BENCHES["pattern_fast"]
     values = ic_values(stimulus.render(bench))
     for column in range(16):
-        latch = f"xbank.xcol{column}"
-        assert values[f"{latch}.out"] == values[f"{latch}.outb"] == stimulus.LATCH_BIAS
+        latch = f"xbank.xstrip.xcol{column}_"
+        assert values[f"{latch}out"] == values[f"{latch}outb"] == stimulus.LATCH_BIAS
         high, low = ("set", "hold") if bench.start_q >> column & 1 else ("hold", "set")
-        assert values[f"{latch}.{high}"] == stimulus.LATCH_BIAS
-        assert values[f"{latch}.{low}"] == "0"
-    assert values["xbank.xtim.hold"] == stimulus.LATCH_BIAS and values["xbank.xtim.set"] == "0"
-    assert values["xbank.xtim.out"] == values["xbank.xtim.outb"] == stimulus.LATCH_BIAS
+        assert values[f"{latch}{high}"] == stimulus.LATCH_BIAS
+        assert values[f"{latch}{low}"] == "0"
+    timing = "xbank.xstrip.xtim_"
+    assert values[f"{timing}hold"] == stimulus.LATCH_BIAS and values[f"{timing}set"] == "0"
+    assert values[f"{timing}out"] == values[f"{timing}outb"] == stimulus.LATCH_BIAS
 
 
 def test_registers_and_latches_get_the_larger_bias():

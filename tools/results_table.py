@@ -99,6 +99,26 @@ def schematic_files(config, cell):
     return [name.format(cell=cell) for name in ([files] if isinstance(files, str) else files)]
 
 
+ARRAY_CELLS = {"bitcell", "replica_cell", "edge_cell", "tap_cell"}
+
+
+def drawn_parts(drawn):
+    """The drawn cells of a bench in words: the array or its cells, the column strip or its cells."""
+    parts = []
+    if "array" in drawn:
+        parts.append("array")
+    elif drawn & ARRAY_CELLS:
+        parts.append("array cells")
+    column = sorted(drawn - ARRAY_CELLS - {"array", "column_strip"})
+    if "column_strip" in drawn:
+        parts.append("column strip")
+    elif len(column) <= 2:
+        parts += [name.replace("_", " ") for name in column]
+    else:
+        parts.append("column cells")
+    return parts
+
+
 def netlist_mark(config, bench_name):
     """model, RTL, routed layout, schematic, or which part of the drawn core is extracted."""
     bench = config["bench"].get(bench_name)
@@ -136,12 +156,10 @@ def netlist_mark(config, bench_name):
 
     if not drawn:
         return "schematic"
-    if "array" in drawn:
-        mark = "extracted array"
-    elif len(drawn) == 1:
+    if len(drawn) == 1:
         mark = "extracted " + drawn.pop().replace("_", " ")
     else:
-        mark = "extracted array cells"
+        mark = "extracted " + " and ".join(drawn_parts(drawn))
     return mark + (", schematic periphery" if schematic else "")
 
 
