@@ -99,10 +99,15 @@ cwl12 wl12 vss 29.4f
 cwl13 wl13 vss 29.4f
 cwl14 wl14 vss 29.4f
 cwl15 wl15 vss 29.4f
-csae sae vss 21f
-cpreb preb vss 21f
-cwenb wenb vss 21f
-cisolate isolate vss 21f
+
+* rails of the extracted column strip less the slice's own drawn column and timing column: 32.8, 25.1,
+* 30.8 and 23.1 fF on sae, preb, wenb and isolate in the strip
+csae sae vss 29.0f
+cpreb preb vss 23.8f
+cwenb wenb vss 29.2f
+cisolate isolate vss 20.4f
+
+* top-level wires as in the macro
 cwlen wlen vss 3f
 cdone done vss 2f
 cclkb clkb vss 6f

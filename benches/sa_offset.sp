@@ -1,6 +1,7 @@
 sense amplifier input offset by bisection
 .param dv=0 common=8
 
+.include ip/sense_amp.sp
 xsense bl blb wen sae out outb vdd vss sense_amp
 xprecharge bl blb preb vdd precharge
 cbl bl vss 20f

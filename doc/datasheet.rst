@@ -14,13 +14,15 @@ synthesisable SystemVerilog.
 
 Each figure below names the run that made it and the netlist that was simulated: the model (the
 real-number SystemVerilog model), the schematic (hand-written SPICE), or extracted (the drawn core
-from Magic, capacitance only). The macro benches simulate the periphery from its schematic and the
-array with its bitcell, replica, edge and tap cells from its extraction, which the Netlist column of
-the results table marks as extracted array, schematic periphery. The column benches (far_cell_fast,
-far_cell_lv) instance the extracted bitcell, replica and edge cells of one column with a schematic
-periphery (extracted array cells, schematic periphery). The cell benches run the extracted bitcell
-alone, and sa_offset runs the schematic sense amplifier. The self-test controller's rows are marked
-RTL for its bench and routed layout for its flow.
+from Magic, capacitance only). The macro benches simulate the array and the column strip (the 16
+columns and the timing column) from their extractions and the rest of the periphery (registers,
+decoder, control, isolation driver) from its schematic, which the Netlist column of the results
+table marks as extracted array and column strip, schematic periphery. The column benches
+(far_cell_fast, far_cell_lv, far_cell_weak) instance the extracted bitcell, replica and edge cells of
+one column and the extracted column cells, with the schematic control and decoder (extracted array
+cells and column cells, schematic periphery). The cell benches run the extracted bitcell alone, and
+sa_offset runs the extracted sense latch and precharge with the schematic isolation driver. The
+self-test controller's rows are marked RTL for its bench and routed layout for its flow.
 
 Ports
 -----
@@ -293,8 +295,8 @@ recorded in the note on the supply current.
 Area
 ----
 
-Only the core is drawn: the bitcell, the replica, edge and tap cells, and the array with its replica
-column, edge ring, tap row and wordline feed margin.
+The core is drawn: the bitcell, the replica, edge and tap cells, the array with its replica column,
+edge ring, tap row and wordline feed margin, and the column strip below it.
 
 .. list-table::
    :header-rows: 1
@@ -308,11 +310,18 @@ column, edge ring, tap row and wordline feed margin.
    * - array with replica column, edge ring and tap row
      - 111.88 um by 26.08 um (2917.8 um2)
      - array.area_um2 of ``signoff run signoff/core.toml``
+   * - column strip: 16 data columns and the timing column
+     - 101.16 um by 20.47 um (2070.7 um2)
+     - column_strip.area_um2 of the same run
+   * - one data column (precharge, write driver, sense latch, output latch)
+     - 5.62 um by 17.46 um (98.1 um2)
+     - the drawing script
    * - self-test controller with test multiplexer (sky130hd cells)
      - 3676 um2 of cells, 340 cells
      - bist_flow (routed layout)
 
-The periphery (decoder, control, columns) is a schematic and has no drawn area.
+The rest of the periphery (registers, decoder, control, isolation driver) is a schematic and has no
+drawn area.
 
 Results
 -------

@@ -104,25 +104,45 @@ from Magic, capacitance only.
 
 | Netlist | Benches |
 |---|---|
-| extracted array, schematic periphery | the macro benches: the array with its bitcell, replica, edge and tap cells from the extracted drawing, the decoder, control and columns from their SPICE netlists |
-| extracted array cells, schematic periphery | the column benches (far_cell_fast, far_cell_lv, far_cell_weak), which instance the extracted bitcell, replica and edge cells of one column with the schematic control, decoder and column |
+| extracted array and column strip, schematic periphery | the macro benches: the array and the column strip (16 columns and the timing column) from their extracted drawings, the registers, decoder, control and isolation driver from their SPICE netlists |
+| extracted array cells and column cells, schematic periphery | the column benches (far_cell_fast, far_cell_lv, far_cell_weak), which instance the extracted bitcell, replica and edge cells of one column and the extracted precharge, write driver, sense latch, output latch and timing column, with the schematic control and decoder and the other columns' rails as capacitors taken from the strip's extraction |
 | extracted bitcell | the cell benches (rnm, hold, write_margin) |
-| schematic | sa_offset, the sense amplifier from its SPICE netlist |
+| extracted precharge and sense latch, schematic periphery | sa_offset: the extracted sense latch and precharge with the schematic isolation driver |
 | model | the real-number model's rows: the model run in Icarus, with its parameters from the column benches and its access time compared with the macro's |
 | RTL | the controller's self-checking bench, its SystemVerilog run against the model |
 | routed layout | the controller's rows from the OpenROAD flow |
 
-## Core layout
+## Layout
 
 The bitcell, the replica, edge and tap cells and the array are drawn by tools/draw_core.py under logic
 design rules. The cell pitch is 5.62 um by 1.34 um (7.53 um2), and the array with its replica
 column, edge ring, tap row and wordline feed margin measures 111.88 um by 26.08 um (2917.8 um2,
-array.area_um2 of `signoff run signoff/core.toml`). Every macro bench simulates the array from its
-extraction (capacitance only).
+array.area_um2 of `signoff run signoff/core.toml`).
+
+The column periphery is drawn by tools/draw_column.py as a strip below the array, one cell a block
+at the column pitch: precharge, write driver, sense latch and output latch in each of the 16 data
+columns, and the sense latch, output latch and done gate of the timing column under the replica
+column. The bitlines run straight on from the array, and the enables and supplies cross the strip
+as met2 rails fed from the control block's side. The strip measures 101.16 um by 20.47 um (2070.7
+um2, column_strip.area_um2 of the same run), of which one data column takes 5.62 um by 17.46 um.
+Every macro bench simulates the array and the column strip from their extractions (capacitance
+only).
+
+| Drawn cell | Size (um) | Area (um2) |
+|---|---|---|
+| array | 111.88 x 26.08 | 2917.8 |
+| column strip | 101.16 x 20.47 | 2070.7 |
+| data column | 5.62 x 17.46 | 98.1 |
+| timing column | 5.62 x 20.47 | 115.0 |
+| sense latch | 5.62 x 7.57 | 42.5 |
 
 ![bitcell](doc/img/bitcell.png)
 
 ![array](doc/img/array.png)
+
+![one data column: precharge, write driver, sense latch and output latch](doc/img/column.png)
+
+![the array with its column strip](doc/img/bank_core.png)
 
 ## Use
 
@@ -153,9 +173,10 @@ ngspice's memory lies on transparent huge pages (where the kernel allows them on
 macro runs at a time each then took about 40% less time, with the same waveforms
 (doc/notes/cpu_time.rst).
 
-`make layout` draws the core (the bitcell, replica, edge and tap cells and the array) into
-build/layout/, one GDS for each. `make test` draws it before the sign-off, and
-`signoff run signoff/core.toml` checks its DRC, LVS and extraction. doc/notes/layout.rst describes
+`make layout` draws the core (the bitcell, replica, edge and tap cells and the array) and the
+column periphery (its five leaf cells, a data column, the timing column and the column strip) into
+build/layout/, one GDS for each. `make test` draws them before the sign-off, and
+`signoff run signoff/core.toml` checks their DRC, LVS and extraction. doc/notes/layout.rst describes
 the drawing.
 
 `make crossings` runs each block's shortest bench at corners outside the locked set (slow and hot,
