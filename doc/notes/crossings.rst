@@ -26,11 +26,12 @@ stops working.
 
 The res and cap settings of a corner select the kit's resistor and capacitor models and the matching
 parameters of its high-voltage transistors. No block of the macro uses any of them, so res and cap
-change no wire in this design. Every wire load of the periphery is a fixed capacitor in its
-schematic, and the array's wires are the fixed capacitors of its extraction. ss_rc_low is therefore
-the locked ss corner and ff_rc_high the locked ff corner, and their figures are those of ss and ff.
-The spread of the wires was never simulated through these corners. It is run instead by
-read_fast_wires, with every wire capacitor scaled (Wires scaled, below).
+change no wire in this design. Every wire load of the schematic periphery is a fixed capacitor in
+its schematic, and the wires of the array and the column strip are the fixed capacitors of their
+extractions. ss_rc_low is therefore the locked ss corner and ff_rc_high the locked ff corner, and
+their figures are those of ss and ff. The spread of the wires was never simulated through these
+corners. It is run instead by read_fast_wires, with every wire capacitor scaled (Wires scaled,
+below).
 
 Result
 ------
@@ -104,19 +105,23 @@ Wires scaled
 
 read_fast_wires is read_fast with one more include, build/crossings/wires/wire_caps.sp, which
 tools/crossings/wires.py writes in every ``make crossings``, just before these runs, from the
-current ``ip/*.sp`` and the array's extraction. The extraction comes from ``signoff extract tools/crossings/wires.toml
-array``, and tools/crossings/run.sh checks after the runs that it equals the netlist that the runs
-simulated. Every wire capacitor gets a capacitor of (wire_scale - 1) times its value in parallel, on
-the same two nets under their flat names (xbank.xctl.go, xbank.xcol0.out, xbank.wl15), so that
-wire_scale scales every wire of the macro at once. The runs are made at the locked ss and ff corners
-with ``--at wire_scale=0.85,1,1.15``, and the runs at 1 repeat read_fast.
+current ``ip/*.sp`` and the extractions of the array and the column strip. The extractions come from
+``signoff extract tools/crossings/wires.toml array column_strip``, and tools/crossings/run.sh checks
+after the runs that each equals the netlist that the runs simulated. Every wire capacitor gets a
+capacitor of (wire_scale - 1) times its value in parallel, on the same two nets under their flat
+names (xbank.xctl.go, xbank.xstrip.xcol0_out, xbank.wl15), so that wire_scale scales every wire of
+the macro at once. The runs are made at the locked ss and ff corners with
+``--at wire_scale=0.85,1,1.15``, and the runs at 1 repeat read_fast.
 
 The scaled capacitors are every capacitor of the periphery's schematics, which are all wire
-estimates, and every capacitor of the array's extraction with an end on a wordline, a replica
-wordline (rwla, rwlb), a bitline or the replica bitline (rbl). A coupling capacitor between two such
-nets is scaled once, and one from such a net to a cell node or a supply is scaled as well. The cells'
-own wiring and every device capacitance stay as they are. In the table, a capacitor between a
-wordline and a bitline is counted with the wordlines.
+estimates, every capacitor of the array's extraction with an end on a wordline, a replica wordline
+(rwla, rwlb), a bitline or the replica bitline (rbl), and every capacitor of the column strip's
+extraction. A coupling capacitor between two such nets is scaled once, and one from such a net to a
+cell node or a supply is scaled as well. The array cells' own wiring and every device capacitance
+stay as they are. A capacitor of the strip with an end on one of its floating nets (the sense
+latch's dummy poly, named like net_11_98_12_165 and used by no device) is no wire of a signal, so it
+is left out and only counted. In the table, a capacitor between a wordline and a bitline is counted
+with the wordlines.
 
 ==========================  ==========  ========
 Capacitors                  Count       Sum (fF)

@@ -28,22 +28,24 @@ one() {
 export -f one
 export out
 
-# the capacitors are generated from the current ip/ files and the array's extraction, which must
-# be the very netlist that the runs simulate
+# the capacitors are generated from the current ip/ files and the extractions of the array and the
+# column strip, which must be the very netlists that the runs simulate
 wires() {
-    local run=$out/read_fast_wires
+    local run=$out/read_fast_wires cell
     rm -rf "$run" "$run.log" "$out/wires"
-    signoff extract tools/crossings/wires.toml array > "$out/wires_extract.log" 2>&1 \
+    signoff extract tools/crossings/wires.toml array column_strip > "$out/wires_extract.log" 2>&1 \
         || { cat "$out/wires_extract.log"; return 1; }
     python3 tools/crossings/wires.py benches/read_fast_wires.sp build/extracted/array.spice \
-        "$out/wires/wire_caps.sp" || return 1
+        build/extracted/column_strip.spice "$out/wires/wire_caps.sp" || return 1
     if ! signoff sim tools/crossings/wires.toml read_fast_wires --corner ss,ff \
         --at "wire_scale=$wire_scales" -j 2 --out "$run" > "$run.log" 2>&1; then
         echo "read_fast_wires failed, see $run.log"
         return 1
     fi
-    cmp build/extracted/array.spice "$run/netlists/array.spice" \
-        || { echo "read_fast_wires simulated another extraction of the array"; return 1; }
+    for cell in array column_strip; do
+        cmp "build/extracted/$cell.spice" "$run/netlists/$cell.spice" \
+            || { echo "read_fast_wires simulated another extraction of $cell"; return 1; }
+    done
     echo "read_fast_wires ran"
 }
 

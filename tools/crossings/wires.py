@@ -1,12 +1,13 @@
 """Writes the wire-scaling capacitors of the read_fast_wires bench.
 
-python3 tools/crossings/wires.py DECK EXTRACTED_ARRAY OUTPUT
+python3 tools/crossings/wires.py DECK EXTRACTED_ARRAY EXTRACTED_STRIP OUTPUT
 
-Every capacitor of the schematics in ip/ is a wire estimate, and every capacitor of the extracted
-array on a wordline, a replica wordline, a bitline or the replica bitline is wire. Each gets a
-capacitor of (wire_scale - 1) times its value in parallel, on the flat node names that ngspice gives
-the instances of DECK, so that the bench runs with every such wire scaled by the parameter
-wire_scale.
+Every capacitor of the schematics in ip/ is a wire estimate, every capacitor of the extracted array
+on a wordline, a replica wordline, a bitline or the replica bitline is wire, and so is every
+capacitor of the extracted column strip. Each gets a capacitor of (wire_scale - 1) times its value in
+parallel, on the flat node names that ngspice gives the instances of DECK, so that the bench runs
+with every such wire scaled by the parameter wire_scale. A capacitor of the strip on one of its
+floating nets (dummy poly) is no wire of a signal and is only counted.
 """
 
 import ast
@@ -17,7 +18,8 @@ from collections import defaultdict
 from pathlib import Path
 
 IP = Path("ip")
-EXTRACTED_CELL = "array"
+EXTRACTED_ARRAY = "array"
+EXTRACTED_STRIP = "column_strip"
 KIT_DEVICE = "sky130_fd_pr__"
 ARRAY_WIRES = {
     "wordline": re.compile(r"^wl\d+$"),
@@ -25,6 +27,10 @@ ARRAY_WIRES = {
     "bitline": re.compile(r"^blb?\d+$"),
     "replica bitline": re.compile(r"^rbl$"),
 }
+STRIP_WIRE = "column strip"
+FLOATING = "column strip floating net"
+LEFT_OUT = {FLOATING}
+FLOATING_NET = re.compile(r"^net_[\d_]+$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
           "t": 1e12}
 NUMBER = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
@@ -45,6 +51,13 @@ class Subckt:
         self.instances = []
         self.capacitors = []
         self.nodes = set()
+        self.ties = set()
+
+    def uses(self, node):
+        return node == "0" or node in self.ports or node in self.nodes or node in self.ties
+
+    def floating(self, node):
+        return bool(FLOATING_NET.match(node)) and node not in self.ports and node not in self.nodes
 
 
 def logical_lines(path):
@@ -131,6 +144,9 @@ def read_subckts(path, subckts):
             positional, params = split_params(tokens[1:])
             current.instances.append((tokens[0], positional[:-1], positional[-1], params))
             current.nodes.update(positional[:-1])
+        elif tokens[0][0] == "r" and "0" in tokens[1:3]:
+            # the extraction ties every floating net to ground through a resistor, which is no use of it
+            current.ties.update(tokens[1:3])
         elif tokens[0][0] in "mrdlvi":
             current.nodes.update(tokens[1:5 if tokens[0][0] == "m" else 3])
         else:
@@ -185,15 +201,17 @@ def walk(subckts, instance, parent, prefix, scope, found):
         return "0" if node == "0" else mapping.get(node, f"{own}.{node}")
 
     for capacitor, first, second, text in subckt.capacitors:
-        if cell == EXTRACTED_CELL:
+        if cell == EXTRACTED_ARRAY:
             group = next((group for group, pattern in ARRAY_WIRES.items()
                           if pattern.match(first) or pattern.match(second)), None)
             if group is None:
                 continue
+        elif cell == EXTRACTED_STRIP:
+            group = FLOATING if subckt.floating(first) or subckt.floating(second) else STRIP_WIRE
         else:
             group = f"{cell} wire estimate"
         for node in (first, second):
-            if node not in subckt.nodes and node not in subckt.ports and node != "0":
+            if not subckt.uses(node) and not (group == FLOATING and subckt.floating(node)):
                 raise WireError(f"{own}: {capacitor} ends on {node}, which no device of {cell} uses")
         ends = flat(first), flat(second)
         if ends[0] != ends[1]:
@@ -202,34 +220,41 @@ def walk(subckts, instance, parent, prefix, scope, found):
         walk(subckts, child, flat, f"{own}.", local, found)
 
 
-def wire_capacitors(deck, extracted, output, ip=IP):
+def wire_capacitors(deck, array, strip, output, ip=IP):
     subckts = {}
     for path in sorted(Path(ip).glob("*.sp")):
         read_subckts(path, subckts)
-    extracted_cells = {}
-    read_subckts(extracted, extracted_cells)
-    if EXTRACTED_CELL not in extracted_cells:
-        raise WireError(f"{extracted} has no subcircuit {EXTRACTED_CELL}")
-    subckts[EXTRACTED_CELL] = extracted_cells[EXTRACTED_CELL]
+    for extracted, cell in ((array, EXTRACTED_ARRAY), (strip, EXTRACTED_STRIP)):
+        extracted_cells = {}
+        read_subckts(extracted, extracted_cells)
+        if cell not in extracted_cells:
+            raise WireError(f"{extracted} has no subcircuit {cell}")
+        subckts[cell] = extracted_cells[cell]
     found = []
     for instance in top_instances(deck, output):
         walk(subckts, instance, lambda node: node, "", {}, found)
-    if not any(group in ARRAY_WIRES for group, *_ in found):
-        raise WireError(f"no capacitor of the extracted {EXTRACTED_CELL} was found through {deck}")
+    for cell, groups in ((EXTRACTED_ARRAY, ARRAY_WIRES), (EXTRACTED_STRIP, {STRIP_WIRE})):
+        if not any(group in groups for group, *_ in found):
+            raise WireError(f"no capacitor of the extracted {cell} was found through {deck}")
     return found
 
 
-def write(found, deck, extracted, output):
+def note(group):
+    return ", left out" if group in LEFT_OUT else ""
+
+
+def write(found, deck, array, strip, output):
     totals = defaultdict(lambda: [0, 0.0])
     for group, _, _, _, value in found:
         totals[group][0] += 1
         totals[group][1] += value
-    lines = [f"* generated by tools/crossings/wires.py from ip/*.sp, {extracted} and {deck}; do not edit",
+    lines = [f"* generated by tools/crossings/wires.py from ip/*.sp, {array}, {strip} and {deck}; do not edit",
              "* capacitors and their sum in fF, by group"]
     for group in sorted(totals):
         count, total = totals[group]
-        lines.append(f"* {group}: {count}, {total * 1e15:.3f}")
-    for index, (_, origin, first, second, value) in enumerate(found):
+        lines.append(f"* {group}: {count}, {total * 1e15:.3f}{note(group)}")
+    scaled = [capacitor for capacitor in found if capacitor[0] not in LEFT_OUT]
+    for index, (_, origin, first, second, value) in enumerate(scaled):
         lines.append(f"cwire{index} {first} {second} {{(wire_scale-1)*{value:.6g}}} $ {origin}")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text("\n".join(lines) + "\n")
@@ -237,19 +262,20 @@ def write(found, deck, extracted, output):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 tools/crossings/wires.py DECK EXTRACTED_ARRAY OUTPUT", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: python3 tools/crossings/wires.py DECK EXTRACTED_ARRAY EXTRACTED_STRIP OUTPUT",
+              file=sys.stderr)
         return 2
-    deck, extracted, output = argv[1:]
+    deck, array, strip, output = argv[1:]
     try:
-        found = wire_capacitors(deck, extracted, output)
+        found = wire_capacitors(deck, array, strip, output)
     except (WireError, OSError) as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1
-    totals = write(found, deck, extracted, output)
+    totals = write(found, deck, array, strip, output)
     for group in sorted(totals):
         count, total = totals[group]
-        print(f"{group}: {count} capacitors, {total * 1e15:.3f} fF")
+        print(f"{group}: {count} capacitors, {total * 1e15:.3f} fF{note(group)}")
     print(f"wrote {output}")
     return 0
 
