@@ -14,10 +14,11 @@ far_cell_lv run a slice of it from a power-up start:
 Part                                   Contents
 =====================================  =================================================================
 data column                            16 bitcells on bl and blb (rows 0 to 14 in the slice, row 15 placed
-                                       by each deck), the edge cells, the column (precharge, write
-                                       driver, sense amplifier and output latch), 10 fF on q
+                                       by each deck), the edge cells, the column (the extracted
+                                       precharge, write driver, sense latch and output latch), 10 fF
+                                       on q
 replica column                         16 replica cells, rows 0 and 1 on rwla and 2 and 3 on rwlb, the
-                                       edge cells, and the timing column on rbl
+                                       edge cells, and the extracted timing column on rbl
 control and decoder                    control, row_decoder, the eight predecoded address
                                        registers, the ce and we registers and the write clock gate
 other 15 columns                       their access gates on wl14 and wl15 (half with drain and source at
@@ -25,8 +26,10 @@ other 15 columns                       their access gates on wl14 and wl15 (half
                                        their gate loads on sae, preb, wenb and isolate, as single devices
                                        of the same total width
 wires                                  the extracted array's capacitance on each wordline and replica
-                                       wordline less that of the slice's own drawn cells, and the
-                                       estimated wire loads of the columns and the top
+                                       wordline less that of the slice's own drawn cells, the extracted
+                                       strip's capacitance on sae, preb, wenb and isolate less that of
+                                       the slice's own column and timing column, and the estimated
+                                       wires of the top (wlen, done, clkb)
 =====================================  =================================================================
 
 The last column holds the checkerboard, so rows 14 and 15 hold complementary bits. After the supply
