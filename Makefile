@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/obeline_bank.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/netlists.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 # runs at a time: the cores, or one for every 3.5 GB of available memory if that is fewer, because a
