@@ -823,8 +823,11 @@ timing table). The cells did not change, so the butterflies stand.
 Not covered
 -----------
 
-- The periphery (decoder, control, columns and their wiring) is not drawn, so no row runs on an
-  extracted periphery, and the macro has no total area.
+- Only the column periphery is drawn. The registers, decoder, control block and isolation driver,
+  and the wires that join them to the array and the strip, are schematics with estimated wire loads,
+  so the macro has no total area. The array and the strip are extracted apart and joined by the
+  netlist, so the 1 um bitline bridges between them and any coupling across the gap are not
+  simulated.
 - Noise is not simulated, as ngspice's devices are silent in transient. The margins stand for it.
 - Mismatch is simulated in the cell benches, the sense amplifier's bench and the far column
   benches. The whole macro runs under mismatch only in ``make montecarlo`` (pattern_fast at ff and

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Draw the precharge and write driver cells of the column strip, one GDS each."""
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from layout_parts import box, contacts, cut, gate_contact, gate_to, label, pad, row, stack, tap
+from layout_parts import box, contacts, cut, gate_contact, gate_to, label, pad, rail, row, stack, tap, write_cells
 
 WIDTH = 5620
 CENTRE = WIDTH // 2
@@ -27,11 +26,6 @@ def mirrored(cell, draw):
 def tracks(cell, height):
     for x in (BL, BLB):
         box(cell, "met1", x - TRACK, 0, x + TRACK, height)
-
-
-def rail(cell, name, y, height):
-    box(cell, "met2", 0, y - height // 2, WIDTH, y + height // 2)
-    label(cell, "met2", name, CENTRE, y)
 
 
 def drop(cell, x, y):
@@ -197,16 +191,7 @@ def draw_write_driver(layout):
 
 
 def main():
-    folder = Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for draw in (draw_precharge, draw_write_driver):
-        cell, height, rails = draw(layout)
-        print(f"{cell.name}: {WIDTH / 1000:.2f} x {height / 1000:.2f} um, rails " + ", ".join(f"{name} {y}" for name, y in rails.items()))
-        options = db.SaveLayoutOptions()
-        options.select_cell(cell.cell_index())
-        layout.write(str(folder / f"{cell.name}.gds"), options)
+    write_cells(sys.argv[1], [draw_precharge, draw_write_driver])
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Draw the output cells of the column strip: dout_latch and done_gate, one GDS each."""
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from layout_parts import box, cut, gate_contact, gate_to, label, row, stack, tap
+from layout_parts import box, cut, gate_contact, gate_to, label, rail, row, stack, tap, write_cells
 
 WIDTH = 5620
 TRACK_HALF = 115
@@ -27,11 +24,6 @@ EDGE_MARGIN = 200
 
 def track(cell, x, y0, y1):
     box(cell, "met1", x - TRACK_HALF, y0, x + TRACK_HALF, y1)
-
-
-def rail(cell, net, y, height):
-    box(cell, "met2", 0, y - height // 2, WIDTH, y + height // 2)
-    label(cell, "met2", net, WIDTH // 2, y)
 
 
 def lane_contact(cell, x, y):
@@ -224,17 +216,7 @@ def draw_done_gate(layout):
 
 
 def main():
-    folder = Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for draw in (draw_dout_latch, draw_done_gate):
-        cell, height, rails = draw(layout)
-        print(f"{cell.name}: {WIDTH / 1000:.3f} x {height / 1000:.3f} um, rails "
-              + ", ".join(f"{net} at {y / 1000:.3f}" for net, y in rails.items()))
-        options = db.SaveLayoutOptions()
-        options.select_cell(cell.cell_index())
-        layout.write(str(folder / f"{cell.name}.gds"), options)
+    write_cells(sys.argv[1], [draw_dout_latch, draw_done_gate])
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Draw the sense latch of the column strip into build/layout/sense_latch.gds."""
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from layout_parts import CUT, box, contacts, cut, gate_contact, label, mcon, via
+from layout_parts import CUT, box, contacts, cut, gate_contact, label, mcon, rail, via, write_cells
 
 WIDTH = 5620
 CENTRE = WIDTH // 2
@@ -289,9 +286,7 @@ def draw_sense_latch(layout):
     box(cell, "nwell", 0, UPPER - 180, WIDTH, UPPER + UPPER_LENGTH + 180)
 
     for net, y in RAILS.items():
-        half = 165 if net in ("vdd", "vss") else 140
-        box(cell, "met2", 0, y - half, WIDTH, y + half)
-        label(cell, "met2", net, CENTRE, y)
+        rail(cell, net, y, 330 if net in ("vdd", "vss") else 280)
     for net, x, y in (("bl", TRACK_CENTRE, HEIGHT - 100), ("blb", WIDTH - TRACK_CENTRE, HEIGHT - 100),
                       ("out", TRACK_CENTRE, 100), ("outb", WIDTH - TRACK_CENTRE, 100)):
         label(cell, "met1", net, x, y)
@@ -299,15 +294,7 @@ def draw_sense_latch(layout):
 
 
 def main():
-    folder = Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, height, _ = draw_sense_latch(layout)
-    options = db.SaveLayoutOptions()
-    options.select_cell(cell.cell_index())
-    layout.write(str(folder / f"{cell.name}.gds"), options)
-    print(f"sense_latch {WIDTH / 1000:.2f} x {height / 1000:.2f} um")
+    write_cells(sys.argv[1], [draw_sense_latch])
 
 
 if __name__ == "__main__":

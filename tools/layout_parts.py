@@ -2,6 +2,8 @@
 
 Coordinates are in nm (database unit 0.001 um). Logic design rules.
 """
+from pathlib import Path
+
 import klayout.db as db
 
 LAYERS = {
@@ -35,6 +37,27 @@ def cut(cell, layer, x, y):
 
 def label(cell, layer, text, x, y):
     cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.Text(text, x, y))
+
+
+def rail(cell, net, y, height, width=5620):
+    """A horizontal met2 rail across a column cell, labelled at its centre."""
+    box(cell, "met2", 0, y - height // 2, width, y + height // 2)
+    label(cell, "met2", net, width // 2, y)
+
+
+def write_cells(folder, draws):
+    """Draw each cell into one layout and write it to folder/CELL.gds; each draw returns (cell, height, rails)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for draw in draws:
+        cell, height, rails = draw(layout)
+        print(f"{cell.name}: {cell.dbbox().width():.3f} x {height / 1000:.3f} um, rails "
+              + ", ".join(f"{net} at {y / 1000:.3f}" for net, y in rails.items()))
+        options = db.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        layout.write(str(folder / f"{cell.name}.gds"), options)
 
 
 def pad(cell, layer, x, y, width, height):

@@ -382,3 +382,85 @@ Result
 that of the commit that brings the current under the limit (it differs only in comments; schematic
 periphery, extracted array) gave idd_ua 283.24 uA, errors 0, dv_far_pct 36.94% and
 t_access_ns 1.781. The sign-off figures are in the results table of the README.
+
+With the column strip extracted
+-------------------------------
+
+Failure
+~~~~~~~
+
+Once the column strip was drawn and the macro simulated from its extraction, idd_ua rose above the
+limit again. ``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on the circuit of
+commit 4fcf820 (extracted array and column strip, schematic periphery) gave 312.19 uA, with errors 0
+and dv_far_pct 40.14%, against 296.8 uA in the sign-off run of commit 19e3768, where the columns
+carried estimated wires (13 fF a column and 6 fF on each enable at the top).
+
+Cause
+~~~~~
+
+The strip's extraction holds 514 fF of wiring, against about 230 fF of estimates that it replaces.
+A copy of the same run with every capacitor of the strip's extraction removed drew 276.91 uA, so
+the strip's wires cost 35.3 uA in all, about 15 uA more than the estimates did. Each run below is
+one ngspice run of a scratch copy of that run's deck and netlist, stopped at 125 ns, after the
+alternating cycles that idd_ua averages (40 to 120 ns), with the mean current over those cycles.
+
+A split of the supply by source, one source for each instance of the macro and of the control
+block and one for each group of the strip's pfets by gate, gave 105.2 uA for the strip, of which
+the precharge pull-ups draw 61.7 uA, the q drivers 8.7 uA, the output latches' nand gates 9.4 uA
+and the write drivers' shared pull-ups 7.5 uA. The enables' drivers in the control block and the
+isolation driver draw 36.2 uA (sae 10.2, isolate 9.7, preb 9.4, wenb 6.9).
+
+The wires that cost most are those that swing on every access. The figures below are each net's
+extracted capacitance times its total rise over the cycles, at the supply, times 16 for a column's
+net, from a copy that saved the nets of column 15 and the rails. They count a coupling capacitance
+on both of its nets, so they add up to more than the 35.3 uA.
+
+=================================  ============  ==================  ============
+Net                                Wiring (fF)   Rise a cycle (V)    Estimate
+=================================  ============  ==================  ============
+preb                               25.1          1.95                8.8 uA
+isolate                            23.1          1.87                7.8 uA
+sae                                32.8          0.96                5.6 uA
+wenb                               30.8          1.01                5.6 uA
+bl and blb (16 columns)            1.4 each      1.20                9.7 uA
+sense and senseb (16 columns)      2.3 each      0.63                8.2 uA
+d (16 columns)                     2.4           0.52                3.6 uA
+out and outb (16 columns)          1.7 each      0.57                5.5 uA
+set and hold (16 columns)          1.5, 1.7      0.52                4.9 uA
+=================================  ============  ==================  ============
+
+The read's bitline swing is the largest share that the circuit sets. In the read of word 15 the
+far bitline was at 1.3 V when sae crossed mid-supply and at 0.1 V 0.2 ns later, while the wordline
+fell 0.35 ns after sae. The sense latch pulls the low bitline through the isolation device until the
+isolation net is high, and the cell, with its wordline fully up, takes the rest. The wordline's stop
+runs through nine gates after the detector (the fired latch, the wordline enable gate and its
+driver, the row enable and the row gate), so no stop taken after the detector ends the read before
+the bitline is down.
+
+Attempts
+~~~~~~~~
+
+===  ======================================================================  =========
+No.  Change                                                                  idd_ua
+===  ======================================================================  =========
+-    the design (circuit of commit 4fcf820)                                  312.19
+39   the isolation net driven from saen, the node ahead of the sae driver,   312.50
+     by a nand2 of saen and nand2(we_r, ce_r) (3.0 um pull-up), so that it
+     rises with sae in place of two gates after it
+40   q driver 0.64/0.42 um in place of 1.0/0.5 um                            311.66
+41   the strip's bitline tracks 150 nm and its enable rails 260 nm wide, in  see below
+     place of 230 nm and 280 nm
+===  ======================================================================  =========
+
+In attempt 39 the isolation net rose with sae, and the far bitline still fell from 1.15 V to 0.1 V in
+the 0.15 ns after sae crossed mid-supply: the isolation net's 23 fF of wiring and 34 gates slow its
+rise, and the cell finishes the swing. Attempt 41 was drawn and extracted (``signoff extract`` on a
+copy of the tree); the strip's wiring fell from 513.7 fF to 510.3 fF, and by the figures above that
+is less than 1 uA, so it was not simulated. The drawing also broke the met1 enclosure of the
+bitline contacts, which the tracks themselves enclose. None of the three was kept.
+
+idd stays open on the list of open items with its best figure, 312.19 uA in the design as drawn. The
+current is set by nets that swing the whole supply on every access (the enables, the bitlines of a
+read, the sense nodes), whose wiring the drawing now gives. Meeting the limit needs a change of the
+read path, such as a wordline stop within two gates of sae or a bitline swing limited by the
+precharge, and a new run over every corner and under mismatch.
