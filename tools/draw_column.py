@@ -215,8 +215,11 @@ def main():
 
     for name, leaf in leaves.items():
         print(f"{name} {WIDTH / 1000:.3f} x {leaf.height / 1000:.3f} um")
-    box_ = strip.dbbox()
-    print(f"column strip {box_.width():.3f} x {box_.height():.3f} um")
+    outline = strip.dbbox()
+    reach = draw_core.tap_reach(strip)
+    print(f"column strip {outline.width():.3f} x {outline.height():.3f} um, farthest transistor {reach:.2f} um from a tap")
+    if reach > draw_core.TAP_REACH:
+        sys.exit(f"a transistor of the strip lies {reach:.2f} um from a tap, over {draw_core.TAP_REACH} um")
 
     for cell in [leaf.cell for leaf in leaves.values()] + [column, timing, strip, bank_core]:
         options = db.SaveLayoutOptions()

@@ -220,9 +220,9 @@ three cores), which gates nothing; doc/bridge_study.rst records its results.
 | ip/ | one block a file, hand-written SPICE; ip/array.sp is generated |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the window benches; benches/stimulus/ is generated; benches/bist/ holds the controller's testbench |
 | obeline/ | measurements run after the decks (butterflies, write margin, pattern checker, setup and hold window), the stimulus writer, the model's bench, the controller's bench and flow figures, and the bridge classifier |
-| tools/ | the array generator, the core's drawing and picture scripts, the datasheet's plots, the results table writer, the configurations of the crossings and the window runs, the crossings' wire scaling, and the tables of make range and make mismatch |
+| tools/ | the array generator, the drawing scripts of the array and the column periphery with their shared shapes (layout_parts.py), the picture script, the datasheet's plots, the results table writer, the configurations of the crossings and the window runs, the crossings' wire scaling, and the tables of make range and make mismatch |
 | tests/ | pytest tests of the measurements; tests/cases holds their inputs |
-| signoff/ | sign-off configurations (the macro's and the drawn core's), the locked limits and the list of open items |
+| signoff/ | sign-off configurations (the macro's and the drawn core's), the netlists they share (netlists.toml), the locked limits and the list of open items |
 | model/ | the real-number SystemVerilog model of the macro |
 | rtl/ | the March C- self-test controller and the test multiplexer (obeline_bist), SystemVerilog |
 | flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
