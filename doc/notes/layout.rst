@@ -229,6 +229,9 @@ done       3.1           none          1.8
 
 Each bitline gains 1.4 fF of wiring in the strip, against 5.8 fF in the array.
 
+Every cell carries its own taps. No transistor of the strip lies more than 2.94 um from a tap of its
+own well (printed by ``make layout``), against 15 um.
+
 The data column's 17.46 um is the sum of its four cells. The strip adds the done gate's 3.01 um below
 the timing column, and its width is the 18 column places of 5.62 um from the array's left edge column
 to column 15.
