@@ -145,12 +145,12 @@ xrc2 nread read vdd vss ctl_inv wn=0.84 wp=1.68 $ one large nand input
 * sense enable, from the detector through one gate and the driver
 * det sits next to the output because it arrives last
 xsa1 det read saen vdd vss ctl_nand2 wn=2 wp=2.2 $ drives the sae driver at a fan-out of about 3.9
-xsa2 saen sae vdd vss ctl_inv wn=5.5 wp=11 $ 17 feet and 51 gate inputs (16 columns and the timing column), about 80 fF
+xsa2 saen sae vdd vss ctl_inv wn=5.5 wp=11 $ 17 feet and 68 gate inputs (16 columns and the timing column) and the strip's 33 fF rail, about 85 fF
 
 * write enable, low while a write drives the bitlines
 xwn1 go we_r restoreb wenn vdd vss ctl_nand3 $ minimum nand3
 xwn2 wenn wen1 vdd vss ctl_inv wn=0.84 wp=1.68 $ taper 1
-xwn3 wen1 wenb vdd vss ctl_inv wn=2 wp=4 $ 16 shared pull-ups and 32 nor pull-downs of the write drivers and the wire, about 55 fF
+xwn3 wen1 wenb vdd vss ctl_inv wn=2 wp=4 $ 16 shared pull-ups and 32 nor pull-downs of the write drivers and the strip's 31 fF rail, about 58 fF
 
 * precharge release, ended a little after restore so the wordline is down first
 xrd1 restore rd1 vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
@@ -159,7 +159,7 @@ xrd3 rd2 nrestore_d vdd vss ctl_inv wn=0.42 wp=0.84 $ delay, minimum
 xpr1 go nrestore_d prebn vdd vss ctl_nand2 $ minimum nand
 xpr2 prebn preb1 vdd vss ctl_inv wn=0.84 wp=1.68 $ taper 1
 xpr3 preb1 preb2 vdd vss ctl_inv wn=1.4 wp=2.8 $ taper 2
-xpr4 preb2 preb vdd vss ctl_inv wn=3.5 wp=7 $ 32 minimum precharge gates and the wire, about 50 fF
+xpr4 preb2 preb vdd vss ctl_inv wn=3.5 wp=7 $ 32 minimum precharge gates and the strip's 25 fF rail, about 40 fF
 
 * phase latch opens once restore is set and rbl is back up, or while ce_r is low
 xen1 det rblup vdd vss ctl_inv wn=0.42 wp=0.84 $ minimum

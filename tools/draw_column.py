@@ -153,7 +153,8 @@ def draw_strip(layout, leaves):
     column, column_place, column_height, pad_y = draw_data_column(layout, leaves)
     timing, timing_place, timing_height = draw_timing_column(layout, leaves, column_place, column_height)
     strip = layout.create_cell("column_strip")
-    done_height = leaves["done_gate"].height
+    # the data columns' lower edge lines up with the timing column's output latch
+    done_height = timing_place["dout_latch"]
 
     # from the left: feed under the left edge column, timing column, data columns
     place(strip, timing, WIDTH, 0)
