@@ -392,7 +392,8 @@ Failure
 Once the column strip was drawn and the macro simulated from its extraction, idd_ua rose above the
 limit again. ``signoff sim signoff/obeline_bank.toml pattern_fast --corner tt`` on the circuit of
 commit 4fcf820 (extracted array and column strip, schematic periphery) gave 312.19 uA, with errors 0
-and dv_far_pct 40.14%, against 296.8 uA in the sign-off run of commit 19e3768, where the columns
+and dv_far_pct 40.14%, and ``signoff run signoff/obeline_bank.toml`` on commit 5cbd78b, whose circuit
+is the same, gave the same figure, against 296.8 uA in the sign-off run of commit 19e3768, where the columns
 carried estimated wires (13 fF a column and 6 fF on each enable at the top).
 
 Cause
