@@ -145,7 +145,7 @@ The sign-off's area figure is the bounding box of each drawing, so for a lone ce
 shapes that the next row or column shares (6.12 um by 2.06 um). The pitch area is the one that
 counts in the array. The whole core run, with the column periphery, takes about 13 s on eight cores.
 
-The runs of this table are those of the commit that first drew the column periphery, after which
+The runs of this table are those of commit 4fcf820, which first drew the column periphery, where
 the array's figures were read again: the replica wordlines' 7.6 fF and the array's 1091 fF replace
 the 31.2 fF and 1155 fF of the drawing that carried a data wordline's load on each replica
 wordline.
