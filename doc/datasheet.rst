@@ -277,20 +277,24 @@ Supply current
      - Current
      - Run
    * - 100 MHz, alternating reads and writes, tt, 1.8 V, 25 C
-     - 296.8 uA (limit 300 uA)
-     - idd row of the sign-off run of .ci/run on a clean clone of commit 19e3768 (pattern_fast,
-       schematic periphery, extracted array)
+     - 312.2 uA (limit 300 uA, not met)
+     - idd row of the sign-off run of .ci/run on a clean clone of commit c14a193 (pattern_fast,
+       extracted array and column strip, schematic periphery)
    * - 100 MHz clock running, ce low, tt, 1.8 V, 25 C
-     - 21.6 uA
-     - idle_ua of the power_up bench at tt in the same run (schematic periphery, extracted array)
+     - 21.7 uA
+     - idle_ua of the power_up bench at tt in the same run (extracted array and column strip,
+       schematic periphery)
 
-The active current meets the specification's 0.3 mA at tt with 3.2 uA to spare. The replica
-redesign raised it by 13.6 uA from 283.2 uA (the sign-off run of commit 8a7f168); its split by block
-was not measured again. The same pattern in the run of commit 19e3768 drew
-257 uA at ss, 270 uA at sf, 263 uA at fs and 410 uA at ff; the specification judges the typical
-corner only. Every bitline still swings most of the supply on a read before the
-wordline falls. The split of the current and the changes that brought it under the limit are
-recorded in the note on the supply current.
+The active current misses the specification's 0.3 mA at tt by 12.2 uA, and the row is on the list
+of open items. With the columns' wires estimated (13 fF a column and 6 fF on each enable) the same
+circuit drew 296.8 uA (the sign-off run of commit 19e3768). The drawn strip carries 514 fF of
+wiring, about twice those estimates, and a run with the strip's capacitors removed drew 276.9 uA,
+so its wires cost 35.3 uA, most of it on the enables, the bitlines and the sense nodes, which swing
+the whole supply on every access. The same pattern in the run of commit c14a193 drew 269 uA at ss,
+284 uA at sf, 275 uA at fs and 428 uA at ff; the specification judges the typical corner only.
+Every bitline still swings most of the supply on a read before the wordline falls. The split of
+the current, the three attempts made with the strip drawn and the changes that first brought it
+under the limit are recorded in the note on the supply current.
 
 Area
 ----

@@ -265,17 +265,21 @@ configuration; ``tests/...`` is a pytest test.
        plan's 45% (on the list in signoff/pending). far_cell_mismatch_fast now at ss, sf and ff:
        21.37%, 25.93% and 22.12% mean - 3 sigma in the sign-off run of commit 19e3768, and 22.41% and
        21.63% at tt and fs in make mismatch. The rows read_dv_fast, read_dv_fast_range and
-       read_window_fast (the last 59.8% against 45%, on the list).
+       read_window_fast (the last 59.8% against 45% with schematic columns; 44.76% and met once the
+       column strip was drawn and extracted, in the sign-off run of commit c14a193, where
+       far_cell_mismatch_fast gave 19.81%, 25.90% and 20.31% at ss, sf and ff). make range was not
+       run again on the extracted strip.
    * - R27
      - The corners' res and cap settings reach no wire of this design, so the passive crossings
        repeated the locked ss and ff corners, and the crossings note credited a passive spread that
        was never simulated.
      - minor
      - The crossings note and the datasheet say that res and cap change no wire. make crossings also
-       runs read_fast at ss and ff with every estimated wire capacitor and the extracted array's
-       wordline, replica wordline and bitline capacitors scaled by 0.85 and 1.15
-       (tools/crossings/wires.py).
-     - make crossings, recorded in doc/notes/crossings.rst.
+       runs read_fast at ss and ff with every estimated wire capacitor, the extracted array's
+       wordline, replica wordline and bitline capacitors and, once the column strip was drawn, every
+       capacitor of its extraction scaled by 0.85 and 1.15 (tools/crossings/wires.py).
+     - make crossings, recorded in doc/notes/crossings.rst on schematic columns; it was not run
+       again with the strip's wires scaled (tests/test_wires.py covers the scaling).
    * - R28
      - The plan gave pattern_fast 2 minutes of one core; with the array extracted it takes about 4.
      - minor
@@ -293,9 +297,9 @@ configuration; ``tests/...`` is a pytest test.
      - The results tables marked the macro benches, whose array is extracted, as schematic, and the
        cell benches as configured.
      - moderate
-     - tools/results_table.py marks each row from its bench's cells: extracted array with schematic
-       periphery, extracted array cells with schematic periphery, extracted bitcell, schematic,
-       model, RTL or routed layout.
+     - tools/results_table.py marks each row from its bench's cells: which of the array or its cells
+       and the column strip or its cells are extracted, with schematic periphery where the rest is
+       a schematic, or schematic, model, RTL or routed layout.
      - tests/test_results_table.py; the tables of the README and the datasheet.
    * - R31
      - The sign-off always ran six simulations at a time, and on a machine with less free memory the

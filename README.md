@@ -25,8 +25,10 @@ clk --> [ control: clock buffer, dummy register ] -> [ 10 registers ]    [ 16 da
    +-- rwla, rwlb ------------------->| replica | 16 x 16 bitcells               |<--+
    <-- rbl ---------------------------| column  | edge ring, tap row             |
    |                                  +-----------------------------------------+
-   +-- preb, wenb, sae --> [ column x16: precharge, write_driver, sense_amp, dout_latch ] --> q0..q15
-   <-- done ------------- [ timing_column on rbl: sense latch, output latch, done gate ]
+   +-- preb, wenb, sae --> [ column strip, drawn below the array:                     ]
+   |    isolate (from     [   column x16: precharge, write_driver, sense latch,      ] --> q0..q15
+   |    isolation_driver) [   dout_latch; d0..d15 from the data registers            ]
+   <-- done ------------- [   timing_column on rbl: sense latch, dout_latch, done gate ]
 ```
 
 ## Ports
