@@ -23,9 +23,15 @@ def mirrored(cell, draw):
     cell.flatten(True)
 
 
-def tracks(cell, height):
-    for x in (BL, BLB):
+def finish(cell, height, rails):
+    """The bitline tracks over the whole height with their labels, and the rails: supplies 330 nm tall,
+    enables 280 nm."""
+    for x, net in ((BL, "bl"), (BLB, "blb")):
         box(cell, "met1", x - TRACK, 0, x + TRACK, height)
+        label(cell, "met1", net, x, height // 2)
+    for name, y in rails.items():
+        rail(cell, name, y, 330 if name in ("vdd", "vss") else 280)
+    return cell, height, rails
 
 
 def drop(cell, x, y):
@@ -61,12 +67,7 @@ def draw_precharge(layout):
     tap(cell, "n", 2400, 910, 3220, 1330)
     drop(cell, CENTRE, rails["vdd"])
 
-    tracks(cell, height)
-    for name, y in rails.items():
-        rail(cell, name, y, 330 if name == "vdd" else 280)
-    label(cell, "met1", "bl", BL, height // 2)
-    label(cell, "met1", "blb", BLB, height // 2)
-    return cell, height, rails
+    return finish(cell, height, rails)
 
 
 def chain(cell, kind, y0, width, columns, gates):
@@ -182,12 +183,7 @@ def draw_write_driver(layout):
     tap(cell, "p", 1485, n_row + 690, 2205, n_row + 980)
     box(cell, "li", 1975, n_row + 300, 2145, n_row + 800)
 
-    tracks(cell, height)
-    for name, y in rails.items():
-        rail(cell, name, y, 280 if name == "wenb" else 330)
-    label(cell, "met1", "bl", BL, height // 2)
-    label(cell, "met1", "blb", BLB, height // 2)
-    return cell, height, rails
+    return finish(cell, height, rails)
 
 
 def main():
