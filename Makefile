@@ -3,18 +3,18 @@ CONFIG := signoff/obeline_bank.toml
 CONFIGS := $(filter-out %.limits.toml signoff/netlists.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-# runs at a time: the cores, or one for every 3.5 GB of available memory if that is fewer, because a
-# macro run holds about 3.3 GB and the kernel kills runs once memory runs out; JOBS=N overrides it
+# runs at a time: the cores, or one for every 3.2 GiB of available memory if that is fewer, because a
+# macro run peaks at 2.95 GiB and the kernel kills runs once memory runs out; JOBS=N overrides it
 CORES := $(shell nproc)
 AVAILABLE_GB := $(shell awk '/^MemAvailable:/ {printf "%.1f", $$2 / 1048576}' /proc/meminfo)
 ifeq ($(origin JOBS),undefined)
 ifeq ($(and $(CORES),$(AVAILABLE_GB)),)
 $(error no core count or MemAvailable to choose JOBS from; set JOBS)
 endif
-JOBS := $(shell awk -v cores=$(CORES) -v gb=$(AVAILABLE_GB) 'BEGIN {jobs = int(gb / 3.5); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}')
-JOBS_REASON := the smaller of $(CORES) cores and $(AVAILABLE_GB) GB available over 3.5 GB a run, at least 1
+JOBS := $(shell awk -v cores=$(CORES) -v gb=$(AVAILABLE_GB) 'BEGIN {jobs = int(gb / 3.2); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}')
+JOBS_REASON := the smaller of $(CORES) cores and $(AVAILABLE_GB) GiB available over 3.2 GiB a run, at least 1
 else
-JOBS_REASON := JOBS set by the caller; $(CORES) cores, $(AVAILABLE_GB) GB available
+JOBS_REASON := JOBS set by the caller; $(CORES) cores, $(AVAILABLE_GB) GiB available
 endif
 ifneq ($(filter signoff test,$(MAKECMDGOALS)),)
 $(info signoff runs at a time: JOBS=$(JOBS), $(JOBS_REASON))

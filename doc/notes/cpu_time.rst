@@ -287,3 +287,24 @@ cell benches   rnm, write_margin,         0 to 2 s       11.4 min
 Every read run and every pattern_fast run met its budget; the smaller circuit also shortened the
 pattern runs. Every pattern_lv run missed 4 minutes by up to 6% and stays on the list in
 signoff/pending. The README's results table names this run.
+
+With the column strip extracted
+-------------------------------
+
+``.ci/run`` on a clean clone of commit c14a193, the first with the array and the column strip both
+extracted, took 40 min 34 s of wall time with six runs at a time, over the budget of 40 minutes: the
+macro's rows took 2090 s and its faults 302 s. pattern_fast took 332 to 353 s a run and pattern_lv
+328 to 374 s (from its deck to its waveforms), against 224 to 238 s and 249 to 286 s in the run of
+commit 19e3768.
+
+The strip is not what made the runs longer. read_fast at tt, run by ngspice alone from the same
+deck four ways at a time on the same machine, took 101.7 s with the strip's extraction, 91.4 s with
+every capacitor of the strip removed and 94.6 s with the strip's schematics in its place, and
+read_fast at tt on commit a50e7f9 (schematic columns) took 96 s beside a second run of the first
+deck, which took 96 s too. The runs of this session were slower than those of the earlier CI runs
+on every circuit.
+
+The largest resident size of that read_fast run was 3,086,196 KiB (2.95 GiB) by ``/usr/bin/time
+-v``, with or without the huge-page setting, against the 3.3 GB that the Makefile's rule assumed.
+The rule now starts one run for every 3.2 GiB of MemAvailable, which gives seven runs at a time on
+this machine's 23 GiB in place of six.

@@ -165,9 +165,10 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/), a
 
     make test
 
-The sign-off runs as many simulations at a time as the machine has cores, or one for every 3.5 GB
-of MemAvailable in /proc/meminfo if that is fewer, and at least one. One macro transient holds about
-3.3 GB, and a run that the kernel kills for want of memory fails the sign-off. make prints the number
+The sign-off runs as many simulations at a time as the machine has cores, or one for every 3.2 GiB
+of MemAvailable in /proc/meminfo if that is fewer, and at least one. One macro transient peaks at
+2.95 GiB (the largest resident size that /usr/bin/time gave for read_fast at tt with the column
+strip extracted), and a run that the kernel kills for want of memory fails the sign-off. make prints the number
 that it chose and why, and `make test JOBS=N` sets it instead.
 
 The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` unless the environment sets it, so that
