@@ -292,7 +292,7 @@ With the column strip extracted
 -------------------------------
 
 ``.ci/run`` on a clean clone of commit c14a193, the first with the array and the column strip both
-extracted, took 40 min 34 s of wall time with six runs at a time, over the budget of 40 minutes: the
+extracted, took 40 min 33 s of wall time with six runs at a time, over the budget of 40 minutes: the
 macro's rows took 2090 s and its faults 302 s. pattern_fast took 332 to 353 s a run and pattern_lv
 328 to 374 s (from its deck to its waveforms), against 224 to 238 s and 249 to 286 s in the run of
 commit 19e3768.
