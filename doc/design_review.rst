@@ -261,14 +261,14 @@ configuration; ``tests/...`` is a pytest test.
      - The replica wordlines come from copies of the row path, every gate from rbl to sae is
        cancelled by a lead of copies of the same gates, the detector is balanced, and rbl carries
        two and a half bitlines more for its four cells (doc/notes/replica_tracking.rst).
-     - make range: 31.2 to 59.8% over the 20 points (doc/notes/range.rst), six of them over the
-       plan's 45% (on the list in signoff/pending). far_cell_mismatch_fast now at ss, sf and ff:
-       21.37%, 25.93% and 22.12% mean - 3 sigma in the sign-off run of commit 19e3768, and 22.41% and
-       21.63% at tt and fs in make mismatch. The rows read_dv_fast, read_dv_fast_range and
-       read_window_fast (the last 59.8% against 45% with schematic columns; 44.76% and met once the
-       column strip was drawn and extracted, in the sign-off run of commit c14a193, where
-       far_cell_mismatch_fast gave 19.81%, 25.90% and 20.31% at ss, sf and ff). make range was not
-       run again on the extracted strip.
+     - make range: 31.2 to 59.8% over the 20 points with schematic columns (commit 2939b67), six of
+       them over the plan's 45%, and 27.4 to 56.0% with the column strip extracted (commit 3b8c7e5,
+       doc/notes/range.rst), three of them over 45% (on the list in signoff/pending).
+       far_cell_mismatch_fast now at ss, sf and ff: 21.37%, 25.93% and 22.12% mean - 3 sigma in the
+       sign-off run of commit 19e3768 and 19.81%, 25.90% and 20.31% in that of commit c14a193, with
+       the strip extracted, and 22.41% and 21.63% at tt and fs in make mismatch (schematic columns).
+       The rows read_dv_fast, read_dv_fast_range and read_window_fast (59.8% against 45% with
+       schematic columns; 44.76% and met with the strip extracted, in the run of commit c14a193).
    * - R27
      - The corners' res and cap settings reach no wire of this design, so the passive crossings
        repeated the locked ss and ff corners, and the crossings note credited a passive spread that

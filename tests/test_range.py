@@ -26,7 +26,7 @@ def test_whole_sweep_gives_the_table(tmp_path, capsys):
     output = tmp_path / "range.rst"
     assert run(CASE, output) == 0
     text = output.read_text()
-    assert "``make range`` at commit abc1234 (schematic periphery, extracted array)" in text
+    assert "``make range`` at commit abc1234 (extracted array and column strip, schematic periphery)" in " ".join(text.split())
     rows = [line.split() for line in text.splitlines() if line[:3] in ("tt ", "ff ")]
     assert rows == [["tt", "1.62", "-40", "30.50", "2.100", "0.0700", "0"],
                     ["tt", "1.62", "125", "25.25", "2.300", "0.0650", "0"],

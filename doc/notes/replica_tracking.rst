@@ -174,3 +174,13 @@ they judge a smaller differential than the macro's.
 Every figure of this note was taken with the benches' maximum time step of 100 ps. The model bench's
 copy of the slice's tt deck with a 10 ps step gave 28.07% against 23.65%, so the step moves the
 differential by a few points; the sign-off's benches all use 100 ps.
+
+With the column strip extracted
+-------------------------------
+
+Once the column strip was drawn and extracted, make range on commit 3b8c7e5 (doc/notes/range.rst)
+gave 27.36 to 56.02% over the 20 points, against 31.15 to 59.76% with schematic columns. Three
+points remain over 45%: sf, -40 C, 1.98 V (56.02%), ss, -40 C, 1.98 V (51.35%) and tt, -40 C,
+1.62 V (47.06%). The locked point of read_window_fast, ss, -40 C, 1.62 V, gives 44.76% and meets
+its 45%. The sense latches' drawn wiring loads the bitlines and sense nodes, which was not in the
+schematic columns; the replica was not changed.

@@ -19,7 +19,7 @@ FIGURES = ["dv_far_pct", "t_access_ns", "t_wl_sae_ns", "errors"]
 KNOWN = set(FIGURES) | {"t_clk_wl_ns"}
 FOLDER = re.compile(r"^(?P<process>[a-z]+)_temp_(?P<temp>-?\d+(\.\d+)?)_vdd_(?P<vdd>\d+(\.\d+)?)$")
 LINE = re.compile(r"^(?P<name>\w+) = (?P<value>-?\d+(\.\d+)?([eE][-+]?\d+)?)$")
-NETLIST = "schematic periphery, extracted array"
+NETLIST = "extracted array and column strip, schematic periphery"
 WIDTH = 100
 
 
