@@ -10,7 +10,7 @@ import draw_core
 from draw_drive import draw_precharge, draw_write_driver
 from draw_output import draw_done_gate, draw_dout_latch
 from draw_sense import draw_sense_latch
-from layout_parts import LABELS, box, cut, label, via2
+from layout_parts import LABELS, box, cut, label, rail_height, via2, write_gds
 
 WIDTH = draw_core.WIDTH
 COLUMNS = draw_core.COLUMNS
@@ -167,7 +167,7 @@ def draw_strip(layout, leaves):
         right = 2 * WIDTH if name in ("write_driver", "precharge") else WIDTH
         for net, y in leaves[name].rails.items():
             y += timing_place[name]
-            half = 165 if net in ("vdd", "vss") else 140
+            half = rail_height(net) // 2
             box(strip, "met2", 0, y - half, right, y + half)
             label(strip, "met2", net, 100, y)
     join_supplies(strip, rails, 0, timing_height)
@@ -223,9 +223,7 @@ def main():
         sys.exit(f"a transistor of the strip lies {reach:.2f} um from a tap, over {draw_core.TAP_REACH} um")
 
     for cell in [leaf.cell for leaf in leaves.values()] + [column, timing, strip, bank_core]:
-        options = db.SaveLayoutOptions()
-        options.select_cell(cell.cell_index())
-        layout.write(str(folder / f"{cell.name}.gds"), options)
+        write_gds(folder, cell)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout_parts import LAYERS, box, cut, label
+from layout_parts import LAYERS, box, cut, label, write_gds
 
 # cell pitch in nm; rows are mirrored, so every shape that crosses y = 0 or y = HEIGHT is shared
 WIDTH = 5620
@@ -277,9 +277,7 @@ def main():
         sys.exit(f"a transistor lies {reach:.2f} um from a tap, over {TAP_REACH} um")
 
     for cell in [*cells, array]:
-        options = db.SaveLayoutOptions()
-        options.select_cell(cell.cell_index())
-        layout.write(str(folder / f"{cell.name}.gds"), options)
+        write_gds(folder, cell)
 
 
 if __name__ == "__main__":

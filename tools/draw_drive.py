@@ -24,13 +24,12 @@ def mirrored(cell, draw):
 
 
 def finish(cell, height, rails):
-    """The bitline tracks over the whole height with their labels, and the rails: supplies 330 nm tall,
-    enables 280 nm."""
+    """The bitline tracks over the whole height with their labels, and the rails."""
     for x, net in ((BL, "bl"), (BLB, "blb")):
         box(cell, "met1", x - TRACK, 0, x + TRACK, height)
         label(cell, "met1", net, x, height // 2)
     for name, y in rails.items():
-        rail(cell, name, y, 330 if name in ("vdd", "vss") else 280)
+        rail(cell, name, y)
     return cell, height, rails
 
 

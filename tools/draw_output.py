@@ -123,8 +123,8 @@ def draw_dout_latch(layout):
         stack(cell, x, vss_y, "met2")
     for x in (set_p[0] - 45, set_p[2] + 45, 2180, q_p[1] + 45, hold_p[0] - 45, hold_p[2] + 45):
         stack(cell, x, vdd_y, "met2")
-    rail(cell, "vss", vss_y, 330)
-    rail(cell, "vdd", vdd_y, 330)
+    rail(cell, "vss", vss_y)
+    rail(cell, "vdd", vdd_y)
 
     # tracks and pins
     height = ceiling(max(nwell_top + NWELL_MARGIN, outb_y + 185 + EDGE_MARGIN))
@@ -201,9 +201,9 @@ def draw_done_gate(layout):
         stack(cell, x, vss_y, "met2")
     for x in (columns[0], columns[4], 1285):
         stack(cell, x, vdd_y, "met2")
-    rail(cell, "vss", vss_y, 330)
-    rail(cell, "done", lane, 280)
-    rail(cell, "vdd", vdd_y, 330)
+    rail(cell, "vss", vss_y)
+    rail(cell, "done", lane)
+    rail(cell, "vdd", vdd_y)
 
     # inputs come down from the top edge and turn along their gate contacts' rows
     height = ceiling(max(nwell_top + NWELL_MARGIN, out_y + 185 + EDGE_MARGIN))

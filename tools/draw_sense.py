@@ -286,7 +286,7 @@ def draw_sense_latch(layout):
     box(cell, "nwell", 0, UPPER - 180, WIDTH, UPPER + UPPER_LENGTH + 180)
 
     for net, y in RAILS.items():
-        rail(cell, net, y, 330 if net in ("vdd", "vss") else 280)
+        rail(cell, net, y)
     for net, x, y in (("bl", TRACK_CENTRE, HEIGHT - 100), ("blb", WIDTH - TRACK_CENTRE, HEIGHT - 100),
                       ("out", TRACK_CENTRE, 100), ("outb", WIDTH - TRACK_CENTRE, 100)):
         label(cell, "met1", net, x, y)

@@ -39,10 +39,23 @@ def label(cell, layer, text, x, y):
     cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.Text(text, x, y))
 
 
-def rail(cell, net, y, height, width=5620):
+def rail_height(net):
+    """Supply rails are 330 nm tall, enables 280 nm."""
+    return 330 if net in ("vdd", "vss") else 280
+
+
+def rail(cell, net, y, width=5620):
     """A horizontal met2 rail across a column cell, labelled at its centre."""
-    box(cell, "met2", 0, y - height // 2, width, y + height // 2)
+    half = rail_height(net) // 2
+    box(cell, "met2", 0, y - half, width, y + half)
     label(cell, "met2", net, width // 2, y)
+
+
+def write_gds(folder, cell):
+    """folder/CELL.gds holding the cell and everything under it."""
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    cell.layout().write(str(Path(folder) / f"{cell.name}.gds"), options)
 
 
 def write_cells(folder, draws):
@@ -55,9 +68,7 @@ def write_cells(folder, draws):
         cell, height, rails = draw(layout)
         print(f"{cell.name}: {cell.dbbox().width():.3f} x {height / 1000:.3f} um, rails "
               + ", ".join(f"{net} at {y / 1000:.3f}" for net, y in rails.items()))
-        options = db.SaveLayoutOptions()
-        options.select_cell(cell.cell_index())
-        layout.write(str(folder / f"{cell.name}.gds"), options)
+        write_gds(folder, cell)
 
 
 def pad(cell, layer, x, y, width, height):
