@@ -125,23 +125,36 @@ holds until the next read.
      - 1.835 ns (1.8 V)
      - 2.571 ns (1.55 V)
      - read_fast and read_lv at tt in the model bench of that run
-   * - setup of every input
-     - 0.30 ns
-     - 0.50 ns
+   * - setup of every input, with the input then held until the same time before the next edge
+     - 0.30 ns (held 9.70 ns)
+     - 0.50 ns (held 19.50 ns)
      - window benches, worst of ss and ff (commits 75ef91c and 8a7f168) and of ss and sf at 125 C
        (commit 388ff87), found at ss, -40 C
-   * - hold of every input
-     - 0.15 ns
-     - 0.20 ns
+   * - hold of every input, with the input valid from the same time after the edge before
+     - 0.15 ns (valid 9.85 ns ahead)
+     - 0.20 ns (valid 19.80 ns ahead)
      - window benches, worst of ss and ff (commits 75ef91c and 8a7f168) and of fs at -40 C (commit
        388ff87), found at ss, -40 C
 
 Setup and hold were found with the window benches (tools/window/window.toml), which run the macro
-(schematic periphery, extracted array; not run again with the column strip extracted) through writes and reads in which every pin changes at
-every edge, so that a wrong capture of ce, we, any address bit or any data bit gives a wrong word.
-The pins change a set time ahead of the next rising edge (setup) or after the last one (hold), at
-the 50% point of a 100 ps edge behind 1 kohm. Each figure is the shortest time tested that read
-back every word, and the next shorter time tested failed.
+(schematic periphery, extracted array; not run again with the column strip extracted) through
+writes and reads in which every pin changes once a cycle, so that a wrong capture of ce, we, any
+address bit or any data bit gives a wrong word. The pins change a set time ahead of the next rising
+edge (setup) or after the last one (hold), at the 50% point of a 100 ps edge behind 1 kohm. Each
+figure is the shortest time tested that read back every word, and the next shorter time tested
+failed.
+
+The setup was therefore measured with the input held for nearly a whole period after the edge, and
+the hold with the input valid for nearly a whole period ahead of it, and each figure holds only
+with the other time that long. The two do not hold together. A run of the whole macro at ss, -40 C
+(extracted array and column strip, schematic periphery, 10 fF on every q) held every input at its
+value only from the setup time before each rising edge to the hold time after it, and at the
+inverse value for the rest of the cycle. It read back 32 of 64 bits wrong in fast mode (1.62 V,
+100 MHz) and in low-voltage mode (1.45 V, 50 MHz), as did windows 20 ps longer on each side. Its
+deck is not in the repository. A register that must take a 0 from a pin that is low only inside
+the window takes a 1, because its long-channel input inverter has not finished rising when the pin
+returns high and its output falls back before the master closes. No combined window has been
+measured.
 
 The circuit of commit 8a7f168 changed the decoder, the control block's enables and the columns but
 not the registers, the clock buffer, the clock gates or the path from the pins to the registers.
@@ -853,6 +866,9 @@ Not covered
 - Setup and hold were found at ss (-40 C) and ff, setup also at ss and sf at 125 C and hold at fs
   (-40 C), in steps of 0.05 ns (fast mode) and 0.05 to 0.2 ns (low-voltage mode), with every input
   switching together. Setup was not run at fs, hold not at ss or sf at 125 C, and neither at tt.
+  Each was measured with the other time near a whole clock period. An input valid only from the
+  setup time before an edge to the hold time after it fails at ss, -40 C in both modes, and no
+  combined window was measured.
 - The bridge study covers one cell of one column at one corner, sites on q's side only, and no
   bridge between cells of two columns.
 - The controller's layout was routed and checked for routing DRC and antennas. It had no

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan,
 a second time by reading the plan against the specification (R17, R18), a third time on the
 built macro by reading its netlists and running it on the schematic (R19 to R24), and twice more on
-the signed-off macro and on the plan's next steps (R25 to R35, R39, R40; R36 to R38 belong to the
+the signed-off macro and on the plan's next steps (R25 to R35, R39 to R41; R36 to R38 belong to the
 redundant column, which is not built yet). The findings are
 kept here in the project's terms, each with the test or run that covers it. Where that test or run waits for later
 work (corners, layout, the model, the controller, the bridge study), the item is on the list in
@@ -354,3 +354,8 @@ configuration; ``tests/...`` is a pytest test.
      - make montecarlo: pattern_fast at ff and sf, 6 samples each, read every bit right from the
        start on the final replica (commit 33e86d3), with no q move in a write and no overrun
        (doc/notes/start_state_under_mismatch.rst).
+   * - R41
+     - Setup and hold fail together at ss, -40 C (32 of 64 bits wrong).
+     - moderate
+     - The datasheet gives each figure with the other near a period.
+     - The failing run, recorded in the datasheet's Timing section.

@@ -179,8 +179,9 @@ macro runs at a time each then took about 40% less time, with the same waveforms
 `make layout` draws the core (the bitcell, replica, edge and tap cells and the array) and the
 column periphery (its five leaf cells, a data column, the timing column and the column strip) into
 build/layout/, one GDS for each. `make test` draws them before the sign-off, and
-`signoff run signoff/core.toml` checks their DRC, LVS and extraction. doc/notes/layout.rst describes
-the drawing.
+`signoff run signoff/core.toml` checks their DRC, LVS and extraction, except that the tap cell is
+checked only within the array and the data column only within the strip, which places its d via
+and joins its supply rails. doc/notes/layout.rst describes the drawing.
 
 `make crossings` runs each block's shortest bench at corners outside the locked set (slow and hot,
 fast and cold, fast at the low-voltage supply, and the locked ss and ff corners with the other res
