@@ -192,6 +192,13 @@ def test_values(text, value):
     assert wires.evaluate(text, {"wire": 6e-15}) == pytest.approx(value)
 
 
+def test_include_keeps_the_case_of_its_file(tmp_path):
+    deck = tmp_path / "Deck.sp"
+    deck.write_text("title\n.INCLUDE /Work/Clone/ip/Leaf.sp\n.inc\t'Ip/Bank.sp'\nXBank A B 0 Bank W=2U\n")
+    assert wires.logical_lines(deck)[1:] == [".include /Work/Clone/ip/Leaf.sp", ".inc 'Ip/Bank.sp'",
+                                              "xbank a b 0 bank w=2u"]
+
+
 def test_unknown_parameter_fails():
     with pytest.raises(wires.WireError):
         wires.evaluate("{load}", {"wire": 1e-15})

@@ -21,6 +21,7 @@ IP = Path("ip")
 EXTRACTED_ARRAY = "array"
 EXTRACTED_STRIP = "column_strip"
 KIT_DEVICE = "sky130_fd_pr__"
+INCLUDE = (".include", ".inc")
 ARRAY_WIRES = {
     "wordline": re.compile(r"^wl\d+$"),
     "replica wordline": re.compile(r"^rwl[ab]$"),
@@ -62,7 +63,7 @@ class Subckt:
 
 def logical_lines(path):
     lines = []
-    for raw in Path(path).read_text().lower().splitlines():
+    for raw in Path(path).read_text().splitlines():
         line = raw.split("$")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -72,7 +73,15 @@ def logical_lines(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line.strip())
-    return lines
+    return [fold_case(line) for line in lines]
+
+
+def fold_case(line):
+    """SPICE ignores case, but the file name of an include is the file system's."""
+    words = line.split(None, 1)
+    if len(words) == 2 and words[0].lower() in INCLUDE:
+        return f"{words[0].lower()} {words[1]}"
+    return line.lower()
 
 
 def split_params(tokens):
@@ -166,7 +175,7 @@ def top_instances(deck, skip):
             tokens = line.split()
             if index == 0 and path == Path(deck):
                 continue
-            if tokens[0] in (".include", ".inc"):
+            if tokens[0] in INCLUDE:
                 target = Path(tokens[1].strip("'\""))
                 if target != Path(skip):
                     files.append(target)
