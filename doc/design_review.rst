@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 a second time by reading the plan against the specification (R17, R18), a third time on the
 built macro by reading its netlists and running it on the schematic (R19 to R24), and twice more on
 the signed-off macro and on the plan's next steps (R25 to R35, R39 to R41; R36 to R38 belong to the
-redundant column, which is not built yet). The findings are
+redundant column, which is not built yet), and once on the drawn core's implants (R42). The findings are
 kept here in the project's terms, each with the test or run that covers it. Where that test or run waits for later
 work (corners, layout, the model, the controller, the bridge study), the item is on the list in
 signoff/pending and the table says so.
@@ -359,3 +359,13 @@ configuration; ``tests/...`` is a pytest test.
      - moderate
      - The datasheet gives each figure with the other near a period.
      - The failing run, recorded in the datasheet's Timing section.
+   * - R42
+     - psdm enclosed the ends of the p tap strips by 0.065 um against the kit's 0.125 um (psd.5a) in
+       the bitcell, replica and edge cells (4 edges each) and at the array's outer rows (40), which
+       the sign-off's DRC does not report.
+     - moderate
+     - The strips' psdm reaches 0.33 um past the row edge. Both drawing scripts measure the implant
+       enclosure of every cell they write and stop on a shortfall.
+     - ``make layout`` (implant_shortfalls in tools/layout_parts.py) and tests/test_layout.py, whose
+       small drawn cases show a short tap end and a diffusion ending on its implant's edge found and a
+       butted tap passed.

@@ -10,7 +10,7 @@ import draw_core
 from draw_drive import draw_precharge, draw_write_driver
 from draw_output import draw_done_gate, draw_dout_latch
 from draw_sense import draw_sense_latch
-from layout_parts import LABELS, box, cut, label, rail_height, via2, write_gds
+from layout_parts import LABELS, box, check_implants, cut, label, rail_height, via2, write_gds
 
 WIDTH = draw_core.WIDTH
 COLUMNS = draw_core.COLUMNS
@@ -222,7 +222,9 @@ def main():
     if reach > draw_core.TAP_REACH:
         sys.exit(f"a transistor of the strip lies {reach:.2f} um from a tap, over {draw_core.TAP_REACH} um")
 
-    for cell in [leaf.cell for leaf in leaves.values()] + [column, timing, strip, bank_core]:
+    drawn = [leaf.cell for leaf in leaves.values()] + [column, timing, strip, bank_core]
+    check_implants(drawn)
+    for cell in drawn:
         write_gds(folder, cell)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout_parts import LAYERS, box, cut, label, write_gds
+from layout_parts import LAYERS, box, check_implants, cut, label, write_gds
 
 # cell pitch in nm; rows are mirrored, so every shape that crosses y = 0 or y = HEIGHT is shared
 WIDTH = 5620
@@ -48,7 +48,8 @@ def draw_devices(cell):
     box(cell, "nwell", 1735, -360, WIDTH - 1735, HEIGHT + 360)
     both(cell, "psdm", 1735, -270, CENTRE - 330, HEIGHT + 270)
     box(cell, "psdm", CENTRE - 330, 280, CENTRE + 330, HEIGHT - 280)
-    both(cell, "psdm", -250, -270, 250, HEIGHT + 270)
+    # the p tap ends 205 nm past the row edge in the outer rows, so its implant reaches 330 nm past it
+    both(cell, "psdm", -250, -330, 250, HEIGHT + 330)
     both(cell, "nsdm", 250, -270, 1735, HEIGHT + 270)
     both(cell, "nsdm", CENTRE - 330, HEIGHT - 280, CENTRE + 330, HEIGHT + 280)
 
@@ -276,6 +277,8 @@ def main():
     if reach > TAP_REACH:
         sys.exit(f"a transistor lies {reach:.2f} um from a tap, over {TAP_REACH} um")
 
+    # the tap cell ends its strips at its own edges, so it is checked within the array
+    check_implants([cell for cell in cells if cell.name != "tap_cell"] + [array])
     for cell in [*cells, array]:
         write_gds(folder, cell)
 

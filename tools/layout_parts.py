@@ -2,6 +2,7 @@
 
 Coordinates are in nm (database unit 0.001 um). Logic design rules.
 """
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -162,6 +163,38 @@ def gate_contacts(cell, xs, y):
 def gate_to(cell, x, length, y_from, y_to):
     """Poly of one gate's length from the end of its gate to a gate contact."""
     box(cell, "poly", x - length // 2, y_from, x + length // 2, y_to)
+
+
+def implant_shortfalls(cell):
+    """Diffusion and tap edges that their implant encloses by less than the kit's 0.125 um (psd.5a, nsd.5a).
+
+    An edge where the implant butts the other implant needs no enclosure. Returns (implant, edge) pairs.
+    """
+    layout = cell.layout()
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    active = region("diff") | region("tap")
+    found = []
+    for implant, other in (("psdm", "nsdm"), ("nsdm", "psdm")):
+        own = region(implant)
+        inner = active & own
+        butting = inner.edges() & region(other).edges()
+        for pair in own.enclosing_check(inner, IMPLANT_ENCLOSURE).each():
+            if pair.distance() == 0 and (db.Edges([pair.second]) - butting).is_empty():
+                continue
+            found.append((implant, pair.second))
+    return found
+
+
+def check_implants(cells):
+    """Stop the drawing if any cell's implant falls short of a diffusion or tap."""
+    for cell in cells:
+        found = implant_shortfalls(cell)
+        if found:
+            sys.exit(f"{cell.name}: {len(found)} edges closer than {IMPLANT_ENCLOSURE} nm to their implant's edge, "
+                     f"first {found[0][0]} at {found[0][1]}")
 
 
 def tap(cell, kind, x0, y0, x1, y1):

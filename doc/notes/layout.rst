@@ -50,11 +50,12 @@ shared by the two rows that meet there. Columns are placed side by side without 
 
 Each cell carries its own well ties, because the sign-off checks every listed cell alone under
 Magic's latch-up and well rules. A p tap strip runs along each column edge and joins the two ground
-rails of the cell through local interconnect. An n tap on each row edge, between the pull-ups, is
-contacted to the supply line. The tap pitch is therefore the cell pitch, a p tap strip every
-5.62 um across the array and an n tap in every column on every row edge, 1.34 um apart, besides the
-taps of the tap row. No transistor of the array lies more than 4.17 um from a tap of its own well,
-against 15 um.
+rails of the cell through local interconnect. The strip reaches 0.205 um past each row edge and its
+psdm 0.33 um, so that the strip's end in an outer row of the array is enclosed by 0.125 um. An n
+tap on each row edge, between the pull-ups, is contacted to the supply line. The tap pitch is
+therefore the cell pitch, a p tap strip every 5.62 um across the array and an n tap in every column
+on every row edge, 1.34 um apart, besides the taps of the tap row. No transistor of the array lies
+more than 4.17 um from a tap of its own well, against 15 um.
 
 The replica cell is the bitcell with one mcon from qb to the supply line and a met1 strap from the
 second bitline to the supply line. Its wordline stops 0.24 um short of both cell edges. The edge
@@ -151,6 +152,12 @@ the 31.2 fF and 1155 fF of the drawing that carried a data wordline's load on ea
 wordline.
 
 The pictures are drawn from the GDS by tools/plot_layout.py.
+
+The sign-off's DRC does not report the kit's implant enclosure of diffusion and tap (psd.5a and
+nsd.5a, 0.125 um except at a butting edge). implant_shortfalls in tools/layout_parts.py measures it,
+and both drawing scripts stop if any cell they write falls short, the tap cell aside, whose strips
+end at its own edges and are checked within the array. No drawn cell falls short (``make layout``
+and tests/test_layout.py).
 
 Column periphery
 ----------------

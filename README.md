@@ -181,7 +181,10 @@ column periphery (its five leaf cells, a data column, the timing column and the 
 build/layout/, one GDS for each. `make test` draws them before the sign-off, and
 `signoff run signoff/core.toml` checks their DRC, LVS and extraction, except that the tap cell is
 checked only within the array and the data column only within the strip, which places its d via
-and joins its supply rails. doc/notes/layout.rst describes the drawing.
+and joins its supply rails. The sign-off's DRC does not report an implant that encloses a diffusion
+or tap by less than the kit's 0.125 um (psd.5a, nsd.5a), so `make layout` measures that enclosure
+on every cell it writes, the tap cell only within the array and butting edges aside, and stops on a
+shortfall. doc/notes/layout.rst describes the drawing.
 
 `make crossings` runs each block's shortest bench at corners outside the locked set (slow and hot,
 fast and cold, fast at the low-voltage supply, and the locked ss and ff corners with the other res
