@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout_parts import LAYERS, box, check_implants, cut, label, write_gds
+from layout_parts import box, check_implants, cut, label, merged, write_gds
 
 # cell pitch in nm; rows are mirrored, so every shape that crosses y = 0 or y = HEIGHT is shared
 WIDTH = 5620
@@ -246,12 +246,7 @@ def draw_array(layout, cells):
 
 def tap_reach(array):
     """The farthest that any transistor lies from a tap of its own well, in um."""
-    layout = array.layout()
-
-    def region(name):
-        return db.Region(array.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-
-    nwell, gates, taps = region("nwell"), region("poly") & region("diff"), region("tap")
+    nwell, gates, taps = merged(array, "nwell"), merged(array, "poly") & merged(array, "diff"), merged(array, "tap")
     worst = 0.0
     for gates_here, taps_here in ((gates & nwell, taps & nwell), (gates - nwell, taps - nwell)):
         spots = [(t.left, t.bottom, t.right, t.top) for t in (p.bbox() for p in taps_here.each())]

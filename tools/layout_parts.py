@@ -165,22 +165,22 @@ def gate_to(cell, x, length, y_from, y_to):
     box(cell, "poly", x - length // 2, y_from, x + length // 2, y_to)
 
 
+def merged(cell, layer):
+    """Every shape of one layer in the cell and below it, as one merged region."""
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*LAYERS[layer]))).merged()
+
+
 def implant_shortfalls(cell):
     """Diffusion and tap edges that their implant encloses by less than the kit's 0.125 um (psd.5a, nsd.5a).
 
     An edge where the implant butts the other implant needs no enclosure. Returns (implant, edge) pairs.
     """
-    layout = cell.layout()
-
-    def region(name):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-
-    active = region("diff") | region("tap")
+    active = merged(cell, "diff") | merged(cell, "tap")
     found = []
     for implant, other in (("psdm", "nsdm"), ("nsdm", "psdm")):
-        own = region(implant)
+        own = merged(cell, implant)
         inner = active & own
-        butting = inner.edges() & region(other).edges()
+        butting = inner.edges() & merged(cell, other).edges()
         for pair in own.enclosing_check(inner, IMPLANT_ENCLOSURE).each():
             if pair.distance() == 0 and (db.Edges([pair.second]) - butting).is_empty():
                 continue
