@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 a second time by reading the plan against the specification (R17, R18), a third time on the
 built macro by reading its netlists and running it on the schematic (R19 to R24), and twice more on
 the signed-off macro and on the plan's next steps (R25 to R35, R39 to R41; R36 to R38 belong to the
-redundant column, which is not built yet), and once on the drawn core's implants (R42). The findings are
-kept here in the project's terms, each with the test or run that covers it. Where that test or run waits for later
+redundant column, which is not built yet), and once on the drawn core's implants (R42). The
+findings are kept here in the project's terms, each with the test or run that covers it. Where that test or run waits for later
 work (corners, layout, the model, the controller, the bridge study), the item is on the list in
 signoff/pending and the table says so.
 
